@@ -1,0 +1,68 @@
+# ----------------------------------------------------------------------
+# Makefile  Fritone build, benches and checks
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  := signoff/fritone.toml
+BENCH   ?= wake_5mv
+CORNER  ?= tt
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+export TMPDIR := /tmp
+
+.PHONY: all build gmid seq seq-update bench demo test check clean
+
+all: build
+
+# ----------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------
+build: gmid seq
+
+gmid: build/gmid/nfet_01v8_tt.csv
+
+build/gmid/nfet_01v8_tt.csv: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py
+
+doc/gmid.png: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --plot $@
+
+seq: build/seq/fritone_seq.spice
+
+build/seq/fritone_seq.json: rtl/fritone_seq.sv syn/synth.tcl
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c syn/synth.tcl
+
+build/seq/fritone_seq.spice: build/seq/fritone_seq.json scripts/seq2spice.py
+	$(PYTHON) scripts/seq2spice.py $< $@
+
+# The committed netlist must equal the built one; signoff's rebuilt check compares them.
+seq-update: build/seq/fritone_seq.spice
+	cp $< spice/fritone_seq.spice
+
+# ----------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+demo: build
+	signoff sim $(CONFIG) wake_5mv --corner tt
+	$(PYTHON) scripts/plot_wake.py build/signoff/fritone.sim.wake_5mv/spec/wake_5mv/tt/demo.txt doc/wake_5mv.png
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	@status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,121 @@
+# ----------------------------------------------------------------------
+# post.py  figures from the benches' waveform files
+# ----------------------------------------------------------------------
+"""Read what a bench wrote in its run folder and print its figures as `name = value`."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fritone.measure import (MeasureError, bandpass, harmonic_rejection, mean_over, read_wrdata,
+                             rising_edges)
+
+LOGIC_HIGH = 0.5
+
+
+def run_file(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def supply(args):
+    return float(os.environ.get("SIGNOFF_VDD", args.vdd))
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# ----------------------------------------------------------------------
+# Wake benches
+# ----------------------------------------------------------------------
+
+def wake(args):
+    time, (flag,) = read_wrdata(run_file("wake.txt"), 1)
+    edges = rising_edges(time, flag, LOGIC_HIGH * supply(args), start=args.start)
+    if edges:
+        figure("latency_us", (edges[0] - args.start) * 1e6)
+    else:
+        # No flag: the figure is a lower bound, the rest of the run.
+        print(f"note: no wake between {args.start * 1e6:g} us and the end of the run")
+        figure("latency_us", (time[-1] - args.start) * 1e6)
+
+
+def reject(args):
+    time, (flag, ready) = read_wrdata(run_file("wake.txt"), 2)
+    level = LOGIC_HIGH * supply(args)
+    ready_edges = rising_edges(time, ready, level)
+    if not ready_edges:
+        raise MeasureError("ready never rose")
+    stop = args.start + args.length
+    if time[-1] < stop:
+        raise MeasureError(f"the run ends before the tone does at {stop * 1e6:g} us")
+    figure("tone_after_ready_us", (stop - max(ready_edges[0], args.start)) * 1e6)
+    figure("wakes", len(rising_edges(time, flag, level, start=ready_edges[0])))
+
+
+def power_up(args):
+    time, (flag,) = read_wrdata(run_file("burst.txt"), 1)
+    level = LOGIC_HIGH * supply(args)
+    edges = rising_edges(time, flag, level, start=args.enable)
+    if edges:
+        figure("enable_to_valid_us", (edges[0] - args.enable) * 1e6)
+    else:
+        print("note: WAKE never rose with the burst present; the figure is the run's length")
+        figure("enable_to_valid_us", (time[-1] - args.enable) * 1e6)
+    time, (flag,) = read_wrdata(run_file("quiet.txt"), 1)
+    figure("spurious_flags", len(rising_edges(time, flag, level)) + int(flag[0] > level))
+
+
+def power(args):
+    time, (current,) = read_wrdata(run_file("supply.txt"), 1)
+    drawn = -mean_over(time, current, args.start, args.stop)
+    if args.figure == "power_uw":
+        figure("power_uw", drawn * supply(args) * 1e6)
+    else:
+        figure("idd_na", drawn * 1e9)
+
+
+# ----------------------------------------------------------------------
+# Biquad and linearity
+# ----------------------------------------------------------------------
+
+def biquad(args):
+    frequency, (real, imaginary) = read_wrdata(run_file("biquad.txt"), 2)
+    result = bandpass(frequency, np.hypot(real, imaginary))
+    figure("f0_khz", result["f0"] / 1e3)
+    figure("q", result["q"])
+    figure("peak_gain", result["peak"])
+
+
+def hd2(args):
+    time, (difference,) = read_wrdata(run_file("hd2.txt"), 1)
+    keep = time >= args.settle
+    figure("hd2_rejection_db", harmonic_rejection(time[keep], difference[keep], args.frequency))
+
+
+COMMANDS = {"wake": wake, "reject": reject, "power_up": power_up, "power": power,
+            "biquad": biquad, "hd2": hd2}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--stop", type=float, default=0.0)
+    parser.add_argument("--length", type=float, default=0.0)
+    parser.add_argument("--enable", type=float, default=0.0)
+    parser.add_argument("--settle", type=float, default=0.0)
+    parser.add_argument("--frequency", type=float, default=500e3)
+    parser.add_argument("--figure", default="power_uw", choices=["power_uw", "idd_na"])
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args(argv)
+    try:
+        COMMANDS[args.command](args)
+    except MeasureError as error:
+        sys.exit(f"post {args.command}: {error}")
+
+
+if __name__ == "__main__":
+    main()

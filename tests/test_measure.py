@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ----------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from fritone.measure import (MeasureError, bandpass, harmonic_rejection, mean_over, read_wrdata,
+                             rising_edges, threshold)
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# ----------------------------------------------------------------------
+# Band-pass
+# ----------------------------------------------------------------------
+
+def second_order(frequency, f0, q, gain=1.0):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return np.abs(gain * s * w0 / q / (s * s + s * w0 / q + w0 * w0))
+
+
+@pytest.mark.parametrize("f0, q", [(500e3, 1.45), (420e3, 1.1), (610e3, 2.0)])
+def test_bandpass_known_answer(f0, q):
+    frequency = np.logspace(4, 7, 301)
+    result = bandpass(frequency, second_order(frequency, f0, q, gain=0.1))
+    assert result["f0"] == pytest.approx(f0, rel=0.005)
+    assert result["q"] == pytest.approx(q, rel=0.01)
+    assert result["peak"] == pytest.approx(0.1, rel=0.005)
+
+
+def test_bandpass_without_peak_fails():
+    frequency = np.logspace(4, 7, 301)
+    with pytest.raises(MeasureError):
+        bandpass(frequency, 1 / frequency)
+
+
+def test_bandpass_band_off_sweep_fails():
+    frequency = np.logspace(5.6, 5.8, 41)
+    with pytest.raises(MeasureError):
+        bandpass(frequency, second_order(frequency, 500e3, 1.45))
+
+
+# ----------------------------------------------------------------------
+# Threshold
+# ----------------------------------------------------------------------
+
+def test_threshold_known_answer_both_orders():
+    amplitudes = [0.0, 2e-3, 4e-3, 6e-3]
+    currents = [1e-9 + 10e-6 * a for a in amplitudes]
+    assert threshold(amplitudes, currents, 29e-9) == pytest.approx(2.8e-3, rel=1e-6)
+    assert threshold(amplitudes[::-1], currents[::-1], 29e-9) == pytest.approx(2.8e-3, rel=1e-6)
+
+
+def test_threshold_scales_with_sink():
+    amplitudes = [0.0, 3e-3, 6e-3]
+    currents = [10e-6 * a for a in amplitudes]
+    assert threshold(amplitudes, currents, 40e-9) == pytest.approx(2 * threshold(amplitudes, currents, 20e-9))
+
+
+@pytest.mark.parametrize("sink", [0.0, -29e-9, float("nan")])
+def test_threshold_rejects_bad_sink(sink):
+    with pytest.raises(MeasureError):
+        threshold([0, 3e-3, 6e-3], [0, 30e-9, 60e-9], sink)
+
+
+def test_threshold_not_reached_fails():
+    with pytest.raises(MeasureError):
+        threshold([0, 3e-3, 6e-3], [0, 5e-9, 10e-9], 29e-9)
+
+
+# ----------------------------------------------------------------------
+# Harmonics
+# ----------------------------------------------------------------------
+
+def tone(second, third=0.0, cycles=20, f=500e3, points=4000):
+    time = np.linspace(0, cycles / f, points)
+    w = 2 * math.pi * f
+    return time, np.sin(w * time) + second * np.sin(2 * w * time + 0.3) + third * np.sin(3 * w * time)
+
+
+def test_second_harmonic_known_answer():
+    time, signal = tone(0.01)
+    assert harmonic_rejection(time, signal, 500e3) == pytest.approx(40.0, abs=0.2)
+
+
+def test_second_harmonic_sign():
+    time, signal = tone(0.1)
+    assert harmonic_rejection(time, signal, 500e3) == pytest.approx(20.0, abs=0.2)
+    time, signal = tone(10.0)
+    assert harmonic_rejection(time, signal, 500e3) == pytest.approx(-20.0, abs=0.2)
+
+
+def test_third_harmonic_is_not_second():
+    time, signal = tone(0.0, third=0.1)
+    assert harmonic_rejection(time, signal, 500e3) > 100
+
+
+def test_short_record_fails():
+    time, signal = tone(0.01, cycles=2)
+    with pytest.raises(MeasureError):
+        harmonic_rejection(time, signal, 500e3)
+
+
+# ----------------------------------------------------------------------
+# Edges and averages
+# ----------------------------------------------------------------------
+
+def test_rising_edges_ignore_falling():
+    time = np.array([0, 1, 2, 3, 4, 5, 6, 7.0])
+    signal = np.array([0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert rising_edges(time, signal, 0.9) == pytest.approx([1.5, 5.5])
+    assert rising_edges(time, signal, 0.9, start=2.0) == pytest.approx([5.5])
+    assert rising_edges(time, 1.8 - signal, 0.9) == pytest.approx([3.5])
+
+
+def test_mean_over_known_answer():
+    time = np.array([0, 1, 2, 4.0])
+    signal = np.array([0, 2, 2, 0.0])
+    assert mean_over(time, signal, 0, 2) == pytest.approx(1.5)
+    assert mean_over(time, signal, 0.5, 1.5) == pytest.approx(1.75)
+    with pytest.raises(MeasureError):
+        mean_over(time, signal, 1, 5)
+
+
+# ----------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------
+
+def test_read_wrdata_known_file():
+    x, (first, second) = read_wrdata(CASES / "wrdata_two.txt", 2)
+    assert x.tolist() == [0.0, 1e-6, 2e-6]
+    assert first.tolist() == [1.0, 2.0, 3.0]
+    assert second.tolist() == [-1.0, -2.0, -3.0]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "no_such_file.txt"])
+def test_read_wrdata_bad_input_fails(name):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name, 2)
+
+
+# ----------------------------------------------------------------------
+# Threshold bench parsing
+# ----------------------------------------------------------------------
+
+def test_threshold_bench_parse_and_figures():
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text()
+    rectified, sink = bench.parse(log)
+    assert sink == pytest.approx([29e-9] * 5)
+    result = bench.figures(rectified, sink)
+    assert result["threshold_mv"] == pytest.approx(2.9, rel=1e-3)
+    assert result["idle_rect_na"] == pytest.approx(1.0)
+    assert result["ith_na"] == pytest.approx(29.0)
+
+
+def test_threshold_bench_missing_measure_fails():
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text().replace("ro3 =", "ro3 failed")
+    with pytest.raises(MeasureError):
+        bench.parse(log)
