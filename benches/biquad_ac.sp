@@ -7,7 +7,7 @@ Fritone band-pass response to the copy difference
 VDD     vdd     0  {vdd}
 Ven     en      0  {vdd}
 Vready  ready   0  {vdd}
-Iref    iref    0  {500n*(temper+273.15)/300.15}
+Biref   iref    0  i = 500n*(temper+273.15)/300.15
 Vinp    srcp    0  dc 0.3 ac 0.5
 Vinn    srcn    0  dc 0.3 ac 0.5 180
 Rp      srcp    inp  50k

@@ -13,9 +13,9 @@ Xload wake 0 0 vdd vdd wake_buf sky130_fd_sc_hd__buf_1
 
 .tran 20n 150u 0 20n
 .control
-save v(wake) v(xdut.vint) v(xdut.ready)
+save v(wake) v(inp) v(inn) v(xdut.vint) v(xdut.ready)
 run
 wrdata wake.txt v(wake)
-wrdata demo.txt v(xdut.inp) v(xdut.inn) v(xdut.vint) v(xdut.ready) v(wake)
+wrdata demo.txt v(inp) v(inn) v(xdut.vint) v(xdut.ready) v(wake)
 .endc
 .end

@@ -162,3 +162,31 @@ def test_threshold_bench_missing_measure_fails():
     log = (CASES / "threshold_log.txt").read_text().replace("ro3 =", "ro3 failed")
     with pytest.raises(MeasureError):
         bench.parse(log)
+
+
+# ----------------------------------------------------------------------
+# Headroom bench parsing
+# ----------------------------------------------------------------------
+
+def test_headroom_finds_nested_devices_and_ranks():
+    from fritone import headroom as bench
+    netlist = (CASES / "headroom_cells.spice").read_text()
+    blocks = "Xa vdd 0 in out cell_a\n"
+    found = bench.devices(netlist, blocks)
+    assert [name for name, _ in found] == ["xa.xm1", "xa.xsw1", "xa.xinner.xm2"]
+    log = "\n".join([
+        "q0_id = 1e-6", "q0_vds = 0.5", "q0_vdsat = 0.1",
+        "q1_id = 1e-6", "q1_vds = 0.01", "q1_vdsat = 0.1",
+        "q2_id = -2e-6", "q2_vds = -0.3", "q2_vdsat = -0.25",
+    ])
+    ranked = bench.margins(log, found)
+    assert [name for _, name in ranked] == ["xa.xinner.xm2", "xa.xm1"]
+    assert ranked[0][0] == pytest.approx(0.05)
+    assert ranked[1][0] == pytest.approx(0.4)
+
+
+def test_headroom_missing_device_fails():
+    from fritone import headroom as bench
+    found = bench.devices((CASES / "headroom_cells.spice").read_text(), "Xa vdd 0 in out cell_a\n")
+    with pytest.raises(MeasureError):
+        bench.margins("q0_id = 1e-6\nq0_vds = 0.5\n", found)

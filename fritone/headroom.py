@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------
+# headroom.py  least saturation margin over the channel's devices
+# ----------------------------------------------------------------------
+"""Headroom bench: operating point of the analog blocks, Vds - Vdsat of every MOSFET.
+
+Switches (instance names starting with XSW) and devices that carry under 100 pA are left
+out. Every other device must be saturated with margin, so its margin is counted.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from fritone.measure import MeasureError
+
+BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
+Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
+Xrect   vdd 0 bpp bpn ready vint vint vint ib_rect       fritone_rect
+Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
+"""
+
+DECK = """Fritone headroom at the operating point
+.include {header}
+.include {netlist}
+
+VDD     vdd     0  {vdd}
+Ven     en      0  {vdd}
+Vready  ready   0  {vdd}
+Iref    iref    0  {iref}
+Vinp    inp     0  0.3
+Vinn    inn     0  0.3
+
+{blocks}
+.op
+.control
+run
+{prints}
+.endc
+.end
+"""
+
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$", re.IGNORECASE)
+SWITCH = "xsw"
+OFF_CURRENT = 100e-12
+
+
+def subcircuits(text):
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            current = None
+        elif current and head.startswith("x"):
+            found[current].append(words)
+    return found
+
+
+def devices(text, blocks=BLOCKS):
+    """Hierarchical ngspice names and models of every MOSFET under the bench's blocks."""
+    library = subcircuits(text)
+    result = []
+
+    def walk(path, cell):
+        if cell not in library:
+            raise MeasureError(f"subcircuit {cell} is not in the netlist")
+        for words in library[cell]:
+            master = next((w for w in reversed(words) if "=" not in w), "").lower()
+            name = f"{path}.{words[0].lower()}"
+            if MOSFET.match(master):
+                result.append((name, master))
+            elif master in library:
+                walk(name, master)
+
+    for line in blocks.splitlines():
+        words = line.split()
+        if words:
+            walk(words[0].lower(), words[-1].lower())
+    if not result:
+        raise MeasureError("no MOSFET found under the blocks")
+    return result
+
+
+def probe(name, master, quantity):
+    return f"@m.{name}.m{master}[{quantity}]"
+
+
+def deck(header, netlist, vdd, temp, found):
+    prints = []
+    for index, (name, master) in enumerate(found):
+        for quantity in ("id", "vds", "vdsat"):
+            prints.append(f"let q{index}_{quantity} = {probe(name, master, quantity)}")
+            prints.append(f'echo "q{index}_{quantity} = $&q{index}_{quantity}"')
+    iref = 500e-9 * (temp + 273.15) / 300.15
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{iref:.5g}",
+                       blocks=BLOCKS, prints="\n".join(prints))
+
+
+def margins(log, found):
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"(q\d+_\w+) = (\S+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    result = []
+    for index, (name, _) in enumerate(found):
+        try:
+            current, vds, vdsat = (values[f"q{index}_{q}"] for q in ("id", "vds", "vdsat"))
+        except KeyError:
+            raise MeasureError(f"operating point of {name} missing from the log") from None
+        leaf = name.split(".")[-1]
+        if leaf.startswith(SWITCH) or abs(current) < OFF_CURRENT:
+            continue
+        result.append((abs(vds) - abs(vdsat), name))
+    if not result:
+        raise MeasureError("no device carries current")
+    return sorted(result)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    found = devices(Path(netlist).read_text())
+    path = folder / "headroom.sp"
+    path.write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, float(os.environ["SIGNOFF_VDD"]),
+                         float(os.environ["SIGNOFF_TEMP"]), found))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "headroom.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"headroom: ngspice exited {result.returncode}, see headroom.log")
+    try:
+        ranked = margins(result.stdout, found)
+    except MeasureError as error:
+        sys.exit(f"headroom: {error}")
+    for margin, name in ranked[:5]:
+        print(f"note: {name} has {margin * 1e3:.0f} mV over Vdsat")
+    print(f"least_margin_mv = {ranked[0][0] * 1e3:.4g}")
+    print(f"devices_counted = {len(ranked)}")
+
+
+if __name__ == "__main__":
+    main()

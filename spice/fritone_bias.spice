@@ -1,0 +1,115 @@
+* ----------------------------------------------------------------------
+* fritone_bias.spice  PTAT mirror distribution and comparator reference
+* ----------------------------------------------------------------------
+
+.subckt fritone_bias VDD VSS IREF EN IB_GM IB_BQ IB_RECT IB_CMP VTRIP
+
+* ----------------------------------------------------------------------
+* Enable buffer
+* ----------------------------------------------------------------------
+Xen1p   enable_b  EN        VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xen1n   enable_b  EN        VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xen2p   enable    enable_b  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xen2n   enable    enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------
+* PMOS master and mirrors
+* ----------------------------------------------------------------------
+* 100 nA per unit, W/L 0.2 in moderate inversion (gm/ID 10) for 0.7% sigma per unit
+Xmaster1  IREF  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xmaster2  IREF  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xmaster3  IREF  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xmaster4  IREF  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xmaster5  IREF  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* turn-around leg, drain near the master's own Vsd so no cascode is needed
+Xturn1    ngate  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xturn2    ngate  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* cascode bias leg, 50 nA
+Xcasp     ncasc  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2  l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* comparator reference leg, 200 nA
+Xtrip1    VTRIP  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xtrip2    VTRIP  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ----------------------------------------------------------------------
+* NMOS master, two units at 200 nA
+* ----------------------------------------------------------------------
+* 100 nA per unit, W/L 0.2 (gm/ID 13), 0.9% sigma between outputs
+Xnm1      nmid   ngate  VSS    VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xnm2      nmid   ngate  VSS    VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+* cascodes wide and short, Vgs well below the unit's
+Xnmc1     ngate  ncasc  nmid   VSS  sky130_fd_pr__nfet_01v8  w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+Xnmc2     ngate  ncasc  nmid   VSS  sky130_fd_pr__nfet_01v8  w=8  l=1   ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* cascode gate, a long stack puts 0.2 V across the output units
+Xcasn1    ncasc  ncasc  nstack  VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=20  ad=0.174  as=0.174  pd=1.78  ps=1.78
+Xcasn2    nstack ncasc  VSS     VSS  sky130_fd_pr__nfet_01v8  w=0.6  l=20  ad=0.174  as=0.174  pd=1.78  ps=1.78
+
+* ----------------------------------------------------------------------
+* Outputs, cascoded sinks of 100 nA
+* ----------------------------------------------------------------------
+Xgm       gm_mid    ngate  VSS       VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xgmc      IB_GM     ncasc  gm_mid    VSS  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xbq       bq_mid    ngate  VSS       VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xbqc      IB_BQ     ncasc  bq_mid    VSS  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xrect     rect_mid  ngate  VSS       VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xrectc    IB_RECT   ncasc  rect_mid  VSS  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xcmp      cmp_mid   ngate  VSS       VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
+Xcmpc     IB_CMP    ncasc  cmp_mid   VSS  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ----------------------------------------------------------------------
+* Comparator reference, 200 nA PTAT into 1.5 MOhm
+* ----------------------------------------------------------------------
+Xrtrip1   VTRIP   trip1   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip2   trip1   trip2   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip3   trip2   trip3   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip4   trip3   trip4   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip5   trip4   trip5   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip6   trip5   trip6   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip7   trip6   trip7   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip8   trip7   trip8   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip9   trip8   trip9   VSS  sky130_fd_pr__res_high_po_0p35  l=150
+Xrtrip10  trip9   VSS     VSS  sky130_fd_pr__res_high_po_0p35  l=150
+* filter against the comparator's kick-back
+Xctrip    VTRIP   VSS     sky130_fd_pr__cap_mim_m3_1  w=10  l=10
+
+* ----------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------
+Xoffp     IREF   enable    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xoffg     ngate  enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xoffc     ncasc  enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* The outputs are pulled to VDD as well, so that each block's bias diode sits
+* at zero Vsg and its own power-down clamp sees a firm level.
+Xoffgm    IB_GM    enable  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xoffbq    IB_BQ    enable  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xoffrect  IB_RECT  enable  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xoffcmp   IB_CMP   enable  VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+Cw_enable_b  enable_b  VSS  6f
+Cw_enable    enable    VSS  7f
+Cw_ngate     ngate     VSS  10f
+Cw_nmid      nmid      VSS  4f
+Cw_ncasc     ncasc     VSS  10f
+Cw_nstack    nstack    VSS  3f
+Cw_gm_mid    gm_mid    VSS  4f
+Cw_bq_mid    bq_mid    VSS  4f
+Cw_rect_mid  rect_mid  VSS  4f
+Cw_cmp_mid   cmp_mid   VSS  4f
+Cw_trip1     trip1     VSS  4f
+Cw_trip2     trip2     VSS  4f
+Cw_trip3     trip3     VSS  4f
+Cw_trip4     trip4     VSS  4f
+Cw_trip5     trip5     VSS  4f
+Cw_trip6     trip6     VSS  4f
+Cw_trip7     trip7     VSS  4f
+Cw_trip8     trip8     VSS  4f
+Cw_trip9     trip9     VSS  4f
+
+.ends fritone_bias
