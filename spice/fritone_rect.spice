@@ -1,0 +1,258 @@
+* ----------------------------------------------------------------------
+* fritone_rect.spice  servoed current amplifier, rectifier and integrator
+* ----------------------------------------------------------------------
+
+.subckt fritone_rect VDD VSS BPP BPN READY RO ITH VINT IB
+
+* ======================================================================
+* Bias
+* ======================================================================
+
+XPB1     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 20 nA unit at 200 nA/sq, long for matching and low noise
+XPB2     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPB3     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPB4     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPB5     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XPSP1    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 80 nA feed, 60 nA left through the pin device
+XPSP2    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSP3    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSP4    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSN1    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSN2    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSN3    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSN4    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XPI1     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA stage bias
+XPI2     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI3     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI4     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI5     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPRF1    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPRF2    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPRF3    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPRF4    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPRF5    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH1    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH2    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH3    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH4    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH5    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPA1     GN     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 10 nA through the stack
+XPG1     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ the rest of the 130 nA in XCA bypasses the stack
+XPG2     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG3     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG4     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG5     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG6     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XREF     NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA, gate line of the cancel sink and servo level
+
+* ======================================================================
+* Copy difference
+* ======================================================================
+
+* The pins sit one PMOS Vsg above VSS. Body at the source keeps that level free of VDD.
+XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8     w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ one Vsg above VSS, 1.02 to 1.10 V over the corners, 60 nA
+XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8     w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ lvt weak inversion has no voff mismatch, 8 um2 each
+XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ======================================================================
+* Amplifier
+* ======================================================================
+
+XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 100 nA, gm/ID near 15, X1 pole near 5 MHz
+XA1O1    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ gain 5
+XA1O2    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XA1O3    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XA1O4    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
+XA1O5    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+XA2      X2     X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    $ 500 nA, gm/ID near 12, 2.25 um2 for matching
+XA2O1    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    $ gain 5
+XA2O2    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
+XA2O3    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
+XA2O4    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
+XA2O5    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
+
+XCAN1    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ cancels the 2.5 uA output bias, L 8 for low gds
+XCAN2    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN3    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN4    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN5    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN6    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN7    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN8    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN9    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN10   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN11   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN12   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN13   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN14   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN15   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN16   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN17   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN18   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN19   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN20   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN21   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN22   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN23   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN24   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN25   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ======================================================================
+* Servo
+* ======================================================================
+
+XSA      SL     S      ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair, range is the 95 nA tail
+XSB      X1     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
+XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 95 nA
+XPSR1    SR     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSR      SR     SR     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=20    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ quiet servo level, kept off the cancel gate line
+
+XCS      S      VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, servo corner near 20 kHz
+
+* ======================================================================
+* Conveyor
+* ======================================================================
+
+XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58  $ a hundred follower units, 0.1 to 0.4 nA per unit at rest
+XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
+
+XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, 15 nA peak each at 4 nA of input
+XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN3     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN4     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN5     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP1     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP2     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP3     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP4     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP5     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* While READY is low the main followers dump into the rails and extra stack
+* current speeds the conveyor, so the servo can run ten times faster.
+XWN      DN     READY  FN     VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XWP      FP     READY  DP     VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XDN      FN     READY  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XDP      FP     READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+XPX1     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 200 nA more stack current while READY is low
+XPX2     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX3     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX4     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX5     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX6     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX7     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX8     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX9     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX10    GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XWX      GN     READY  GX     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ L 0.5 keeps the leakage at ff_hot under 10 pA
+
+* ======================================================================
+* Half-wave mirrors
+* ======================================================================
+
+* The outputs are cascoded so that the RO level and VDD do not move the ratio.
+XMND     DN     DN     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58   $ lvt keeps DN 0.2 V above Y at ss_cold, 160 um2 for matching
+XMNO     RN1    DN     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMNC     RO     VBP    RN1    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode, holds the output near the diode level
+
+XMPD     DP     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2 in weak inversion for a 2.5% ratio
+XMPO     PC     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMPC     DQ     VBN    PC     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode
+
+XMQD     DQ     DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2
+XMQO     RQ1    DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMQC     RO     VBP    RQ1    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* cascode bias
+XPBN1    VBN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBN2     VBN    VBN    BN1    VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XBN1     BN1    BN1    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ lvt Vgs plus nfet Vgs for the NMOS cascode
+XBP      VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ VDD less 1.1 V for the PMOS cascodes
+XBPS     VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ======================================================================
+* Servo sense
+* ======================================================================
+
+XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, a fifth of the signed current
+XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XKP1     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* The slow output is a long device of about a tenth the strength of the diode.
+* While READY is low the fast output adds nine tenths, for a servo ten times faster.
+XKND     KN     KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ small, for a sense pole above 150 kHz at rest
+XKNO     S      KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=2     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XKNF     KNF    KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.55  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XKNW     S      READYB KNF    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+XKPD     KP     KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58    $ wide to balance the lvt slow output against XKNO
+XKPO     S      KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=5     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XKPF     KPF    KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.25  l=0.5   ad=0.652  as=0.652  pd=5.08   ps=5.08
+XKPW     S      READYB KPF    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* ======================================================================
+* Threshold sink
+* ======================================================================
+
+XTD1     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ lvt weak inversion, 40 um2 units for a 1.5% ratio
+XTD2     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD3     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD4     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD6     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD7     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.116 l=20    ad=0.614  as=0.614  pd=4.81   ps=4.81    $ 7 to 2.12 of 100 nA gives 29 nA, sinks down to 0.15 V
+XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.116 l=20    ad=0.614  as=0.614  pd=4.81   ps=4.81
+
+* ======================================================================
+* Integrator and reset
+* ======================================================================
+
+XIP      READYB READY  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XIN      READYB READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
+XRST     VINT   READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42    $ holds VINT at VSS while READY is low
+XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with the perimeter
+
+* wire loads
+Cw_X1      X1     VSS 16f
+Cw_NREF    NREF   VSS 34f
+Cw_NTH     NTH    VSS 15f
+Cw_GN      GN     VSS 11f
+Cw_GP      GP     VSS 16f
+Cw_NI      NI     VSS 4f
+Cw_X2      X2     VSS 12f
+Cw_Y       Y      VSS 46f
+Cw_SL      SL     VSS 4f
+Cw_ST      ST     VSS 4f
+Cw_S       S      VSS 7f
+Cw_SR      SR     VSS 4f
+Cw_GM      GM     VSS 3f
+Cw_FN      FN     VSS 8f
+Cw_FP      FP     VSS 8f
+Cw_DN      DN     VSS 4f
+Cw_DP      DP     VSS 4f
+Cw_READYB  READYB VSS 7f
+Cw_GX      GX     VSS 12f
+Cw_RN1     RN1    VSS 3f
+Cw_VBP     VBP    VSS 5f
+Cw_PC      PC     VSS 3f
+Cw_VBN     VBN    VSS 4f
+Cw_DQ      DQ     VSS 4f
+Cw_RQ1     RQ1    VSS 3f
+Cw_BN1     BN1    VSS 3f
+Cw_KN      KN     VSS 6f
+Cw_KP      KP     VSS 6f
+Cw_KNF     KNF    VSS 3f
+Cw_KPF     KPF    VSS 3f
+
+.ends fritone_rect
