@@ -13,7 +13,7 @@ Xload wake 0 0 vdd vdd wake_buf sky130_fd_sc_hd__buf_1
 
 .tran 20n 150u 0 20n
 .control
-save v(wake) v(xdut.vint) v(xdut.ready)
+save v(wake)
 run
 wrdata wake.txt v(wake)
 .endc

@@ -9,11 +9,17 @@ module fritone_seq (
     output logic wake
 );
 
+    logic clock;
     logic sync;
+
+    // The pin's edges are slower than a flop's clock pin tolerates: a 5 ns
+    // fall let D race through both latches of a dfrtp at ff_hot. The kit
+    // buffer restores sharp edges before the flops.
+    sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk32k), .X(clock));
 
     // EN is asynchronous: it clears both stages at once, and its rising
     // edge is taken through two flops so that ready never goes metastable.
-    always_ff @(posedge clk32k or negedge en) begin
+    always_ff @(posedge clock or negedge en) begin
         if (!en) begin
             sync  <= 1'b0;
             ready <= 1'b0;
