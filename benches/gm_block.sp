@@ -43,7 +43,7 @@ echo "itp_dc_ua = $&itp"
 echo "itn_dc_ua = $&itn"
 echo "idd_ua = $&idd"
 echo "source_v = $&vsrc"
-let gmpair = @m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]/abs(@m.x1.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
+let gmpair = @m.x1.xinp.msky130_fd_pr__pfet_01v8[gm]/abs(@m.x1.xinp.msky130_fd_pr__pfet_01v8[id])
 echo "pair_gm_over_id = $&gmpair"
 
 * headroom with T at both ends of its range
@@ -58,12 +58,12 @@ echo "headroom x2.xtailn1 = $&h"
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h = abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom x2.xinp = $&h"
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h = abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom x2.xinn = $&h"
 if h < hmin
   let hmin = h
@@ -78,12 +78,12 @@ echo "headroom x3.xtailn1 = $&h"
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h = abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom x3.xinp = $&h"
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h = abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom x3.xinn = $&h"
 if h < hmin
   let hmin = h

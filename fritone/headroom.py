@@ -3,8 +3,11 @@
 # ----------------------------------------------------------------------
 """Headroom bench: operating point of the analog blocks, Vds - Vdsat of every MOSFET.
 
-Switches (instance names starting with XSW) and devices that carry under 100 pA are left
-out. Every other device must be saturated with margin, so its margin is counted.
+The integrator node is held at 0.25 V, just under the comparator's falling trip, where the
+integrator's current balance decides the threshold. Diode-connected devices, devices that
+carry under 100 pA (off switches and the idle side of logic) and the devices listed in
+TRIODE, which work below saturation by design, are left out. Every other device must be
+saturated with margin, so its margin is counted.
 """
 import os
 import re
@@ -31,6 +34,7 @@ Vready  ready   0  {vdd}
 Iref    iref    0  {iref}
 Vinp    inp     0  0.3
 Vinn    inn     0  0.3
+Vint    vint    0  0.25
 
 {blocks}
 .op
@@ -42,8 +46,26 @@ run
 """
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$", re.IGNORECASE)
-SWITCH = "xsw"
 OFF_CURRENT = 100e-12
+TRIODE = {
+    "xbias.xcasn2": "stack device below the cascode-bias diode, sets Vdsat of the output cascodes",
+    "xrect.xwn": "READY switch of the conveyor's fast mode, closed in operation",
+    "xrect.xwp": "READY switch of the conveyor's fast mode, closed in operation",
+    "xcmp.xhystsw": "hysteresis switch",
+    "xcmp.xmirror1": "comparator first-stage output, resting at a rail",
+    "xcmp.xmirror2": "comparator first-stage output, resting at a rail",
+    "xcmp.xmirror3": "comparator first-stage output, resting at a rail",
+    "xcmp.xhyst1": "comparator hysteresis leg, resting at a rail",
+    "xcmp.xhyst2": "comparator hysteresis leg, resting at a rail",
+    "xcmp.xgain": "comparator output stage, resting at a rail",
+    "xcmp.xload1": "comparator output stage load, resting at a rail",
+    "xcmp.xload2": "comparator output stage load, resting at a rail",
+    "xcmp.xsense": "bias detector pull-up, resting at a rail",
+    "xcmp.xoutp": "output inverter",
+    "xcmp.xoutn": "output inverter",
+    "xrect.xip": "READY inverter",
+    "xrect.xin": "READY inverter",
+}
 
 
 def subcircuits(text):
@@ -65,7 +87,7 @@ def subcircuits(text):
 
 
 def devices(text, blocks=BLOCKS):
-    """Hierarchical ngspice names and models of every MOSFET under the bench's blocks."""
+    """Hierarchical ngspice names and models of the MOSFETs under the bench's blocks, diodes left out."""
     library = subcircuits(text)
     result = []
 
@@ -76,7 +98,8 @@ def devices(text, blocks=BLOCKS):
             master = next((w for w in reversed(words) if "=" not in w), "").lower()
             name = f"{path}.{words[0].lower()}"
             if MOSFET.match(master):
-                result.append((name, master))
+                if words[1].lower() != words[2].lower():
+                    result.append((name, master))
             elif master in library:
                 walk(name, master)
 
@@ -104,7 +127,7 @@ def deck(header, netlist, vdd, temp, found):
                        blocks=BLOCKS, prints="\n".join(prints))
 
 
-def margins(log, found):
+def margins(log, found, triode=TRIODE):
     values = {}
     for line in log.splitlines():
         match = re.match(r"(q\d+_\w+) = (\S+)$", line.strip())
@@ -116,8 +139,7 @@ def margins(log, found):
             current, vds, vdsat = (values[f"q{index}_{q}"] for q in ("id", "vds", "vdsat"))
         except KeyError:
             raise MeasureError(f"operating point of {name} missing from the log") from None
-        leaf = name.split(".")[-1]
-        if leaf.startswith(SWITCH) or abs(current) < OFF_CURRENT:
+        if name in triode or abs(current) < OFF_CURRENT:
             continue
         result.append((abs(vds) - abs(vdsat), name))
     if not result:

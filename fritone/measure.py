@@ -93,7 +93,9 @@ def threshold(amplitudes, rectified, sink):
     """Amplitude at which the mean rectified current reaches the threshold sink current.
 
     The rectified mean is linear in amplitude above a small idle value, so the crossing is
-    interpolated between the two measured amplitudes that bracket it.
+    interpolated between the two measured amplitudes that bracket it. Where the current at
+    the lowest amplitude already reaches the sink, the channel wakes there, so that amplitude
+    is the threshold.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     rectified = np.asarray(rectified, dtype=float)
@@ -105,9 +107,11 @@ def threshold(amplitudes, rectified, sink):
     amplitudes, rectified = amplitudes[order], rectified[order]
     if np.any(np.diff(amplitudes) <= 0):
         raise MeasureError("amplitudes repeat")
+    if rectified[0] >= sink:
+        return float(amplitudes[0])
     for k in range(len(amplitudes) - 1):
         low, high = rectified[k], rectified[k + 1]
-        if (low - sink) * (high - sink) <= 0 and high != low:
+        if low < sink <= high:
             return amplitudes[k] + (sink - low) * (amplitudes[k + 1] - amplitudes[k]) / (high - low)
     raise MeasureError(f"rectified current {rectified.tolist()} never reaches {sink}")
 

@@ -9,6 +9,7 @@ amplitudes. The detection threshold is the amplitude at which the mean rectified
 current equals the threshold current.
 """
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,10 +18,11 @@ from fritone.measure import MeasureError, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
 FREQUENCY = 500e3
-SETTLE = 20e-6
+SETTLE = 60e-6
 STEP = 25e-6
 WINDOW = 15e-6
 HOLD = 0.15
+PRINTED = re.compile(r"((?:ro|ith)\d+) = (\S+)$")
 
 DECK = """Fritone threshold of one sample
 .include {header}
@@ -29,7 +31,7 @@ DECK = """Fritone threshold of one sample
 VDD     vdd     0  {vdd}
 Ven     en      0  pwl(0 0 1u 0 1.005u {vdd})
 Iref    iref    0  {iref}
-Vready  ready_s 0  pwl(0 0 10u 0 10.005u {vdd})
+Vready  ready_s 0  pwl(0 0 40u 0 40.005u {vdd})
 Rready  ready_s ready 1k
 Venv    env     0  pwl({envelope})
 Vcar    carrier 0  sin(0 1 {frequency})
@@ -88,9 +90,9 @@ def deck(header, netlist, vdd, temp):
 def parse(log):
     values = {}
     for line in log.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and (name.startswith("ro") or name.startswith("ith")):
-            values[name.strip()] = float(value)
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
     rectified, sink = [], []
     for index in range(len(AMPLITUDES)):
         if f"ro{index}" not in values or f"ith{index}" not in values:
@@ -107,6 +109,7 @@ def figures(rectified, sink):
         "threshold_mv": threshold(AMPLITUDES, rectified, current) * 1e3,
         "idle_rect_na": rectified[0] * 1e9,
         "ith_na": current * 1e9,
+        "idle_over_ith": rectified[0] / current,
     }
 
 

@@ -47,10 +47,10 @@ Xtailn15  src_n   IB   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2  l=4  ad=0.58  as=
 * ----------------------------------------------------------------------
 * Input pair and degeneration
 * ----------------------------------------------------------------------
-* lvt at gm/ID 22 in weak inversion, since gm/2 per side must reach 8 uS at
-* 0.75 uA. INN drives TP so that TP rises with INP - INN.
-Xinp      TN      INP    src_p  VDD  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.5   ad=17.4  as=17.4  pd=120.58  ps=120.58
-Xinn      TP      INN    src_n  VDD  sky130_fd_pr__pfet_01v8_lvt  w=60  l=0.5   ad=17.4  as=17.4  pd=120.58  ps=120.58
+* Regular Vt rather than lvt: with T at 0.52 V the lvt pair kept only 30 mV
+* over Vdsat at ff with 1.62 V. INN drives TP so that TP rises with INP - INN.
+Xinp      TN      INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=120  l=0.5  ad=34.8  as=34.8  pd=240.58  ps=240.58  $ gm/ID 19.4, deep weak inversion
+Xinn      TP      INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=120  l=0.5  ad=34.8  as=34.8  pd=240.58  ps=240.58
 * 4.5 kOhm, all that the gm/2 ceiling leaves room for
 Xdegen    src_p   src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=3
 

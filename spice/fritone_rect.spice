@@ -211,8 +211,8 @@ XTD4     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20   
 XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD6     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD7     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.116 l=20    ad=0.614  as=0.614  pd=4.81   ps=4.81    $ 7 to 2.12 of 100 nA gives 29 nA, sinks down to 0.15 V
-XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.116 l=20    ad=0.614  as=0.614  pd=4.81   ps=4.81
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.45  l=20    ad=0.421  as=0.421  pd=3.48   ps=3.48    $ 7 to 1.45 of 100 nA gives 18.7 nA, a 2.9 mV threshold at tt
+XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.45  l=20    ad=0.421  as=0.421  pd=3.48   ps=3.48
 
 * ======================================================================
 * Integrator and reset

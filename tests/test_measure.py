@@ -155,6 +155,7 @@ def test_threshold_bench_parse_and_figures():
     assert result["threshold_mv"] == pytest.approx(2.9, rel=1e-3)
     assert result["idle_rect_na"] == pytest.approx(1.0)
     assert result["ith_na"] == pytest.approx(29.0)
+    assert result["idle_over_ith"] == pytest.approx(1.0 / 29.0)
 
 
 def test_threshold_bench_missing_measure_fails():
@@ -179,7 +180,7 @@ def test_headroom_finds_nested_devices_and_ranks():
         "q1_id = 1e-6", "q1_vds = 0.01", "q1_vdsat = 0.1",
         "q2_id = -2e-6", "q2_vds = -0.3", "q2_vdsat = -0.25",
     ])
-    ranked = bench.margins(log, found)
+    ranked = bench.margins(log, found, triode={"xa.xsw1": "switch"})
     assert [name for _, name in ranked] == ["xa.xinner.xm2", "xa.xm1"]
     assert ranked[0][0] == pytest.approx(0.05)
     assert ranked[1][0] == pytest.approx(0.4)
@@ -190,3 +191,15 @@ def test_headroom_missing_device_fails():
     found = bench.devices((CASES / "headroom_cells.spice").read_text(), "Xa vdd 0 in out cell_a\n")
     with pytest.raises(MeasureError):
         bench.margins("q0_id = 1e-6\nq0_vds = 0.5\n", found)
+
+
+def test_threshold_idle_above_sink_is_zero():
+    amplitudes = [0.0, 2e-3, 3e-3]
+    assert threshold(amplitudes, [600e-9, 10e-9, 40e-9], 29e-9) == 0.0
+    assert threshold(amplitudes[::-1], [40e-9, 10e-9, 600e-9], 29e-9) == 0.0
+
+
+def test_threshold_takes_first_upward_crossing():
+    amplitudes = [0.0, 2e-3, 4e-3, 6e-3]
+    currents = [1e-9, 39e-9, 19e-9, 59e-9]
+    assert threshold(amplitudes, currents, 29e-9) == pytest.approx(2e-3 * 28 / 38)

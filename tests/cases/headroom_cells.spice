@@ -3,6 +3,7 @@
 XM1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinner VDD OUT IN cell_b
+XD1 IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 C1 OUT VSS 1f
 .ends
 .subckt cell_b VDD D G

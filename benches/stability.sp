@@ -1,27 +1,30 @@
-fritone_rect loop gains
+Fritone feedback loops of the rectifier path
 * ----------------------------------------------------------------------
-* rect_loops.sp  conveyor and servo loop gains by double injection
+* stability.sp  conveyor and servo loop gains in the channel
 * ----------------------------------------------------------------------
+.include ../spice/fritone.spice
 
-.include ../spice/fritone_rect.spice
+VDD     vdd     0  {vdd}
+Ven     en      0  {vdd}
+Vrdy    ready   0  {vdd}
+Biref   iref    0  i = 500n*(temper+273.15)/300.15
+Vinp    srcp    0  0.3
+Vinn    srcn    0  0.3
+Rp      srcp    inp  50k
+Rn      srcn    inn  50k
 
-VDD      vdd    0      {vdd}
-Bib      ib     0      I=100n*(temper+273.15)/300.15
+Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
+Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
+Xrect   vdd 0 bpp bpn ready vint vint vint ib_rect       fritone_rect
+Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 
-IBP      bpp    0      19.5n
-IBN      bpn    0      19n
-VRO      ro     0      0.15
-VTH      ith    0      0.15
-VRDY     ready  0      0
-
-Xr       vdd    0      bpp    bpn    ready  ro     ith    vint   ib     fritone_rect
-
-* Injection sources sit on inner nets of the block. The loop gain of each loop is
-* -A*B, with A and B the ratios of its two nodes under injection at either one.
-Iy       0      xr.y   DC 0 AC 0
-Ig       0      xr.gp  DC 0 AC 0
-Is       0      xr.s   DC 0 AC 0
-Ix       0      xr.x2  DC 0 AC 0
+* Each loop gain is -A*B, with A and B the ratios of the loop's two nodes
+* under a current injected at either one. The sources sit on inner nets.
+Iy      0  xrect.y   dc 0 ac 0
+Ig      0  xrect.gp  dc 0 ac 0
+Is      0  xrect.s   dc 0 ac 0
+Ix      0  xrect.x2  dc 0 ac 0
 
 .control
 let least_pm = 180
@@ -38,12 +41,12 @@ foreach mode 1 0
 * conveyor loop
   alter iy acmag = 1
   ac dec 40 1k 1g
-  let fwd = v(xr.gp)/v(xr.y)
+  let fwd = v(xrect.gp)/v(xrect.y)
   set conv_a = $curplot
   alter iy acmag = 0
   alter ig acmag = 1
   ac dec 40 1k 1g
-  let loop = -{$conv_a}.fwd*v(xr.y)/v(xr.gp)
+  let loop = -{$conv_a}.fwd*v(xrect.y)/v(xrect.gp)
   let loop_mag = mag(loop)
   let loop_ph = 180/pi*cph(loop)
   meas ac conv_fc when loop_mag=1 fall=last
@@ -64,12 +67,12 @@ foreach mode 1 0
 * servo loop
   alter is acmag = 1
   ac dec 40 10 1g
-  let fwd = v(xr.x2)/v(xr.s)
+  let fwd = v(xrect.x2)/v(xrect.s)
   set servo_a = $curplot
   alter is acmag = 0
   alter ix acmag = 1
   ac dec 40 10 1g
-  let loop = -{$servo_a}.fwd*v(xr.s)/v(xr.x2)
+  let loop = -{$servo_a}.fwd*v(xrect.s)/v(xrect.x2)
   let loop_mag = mag(loop)
   let loop_ph = 180/pi*cph(loop)
   meas ac servo_fc when loop_mag=1 fall=last
