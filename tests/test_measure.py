@@ -203,3 +203,34 @@ def test_threshold_takes_first_upward_crossing():
     amplitudes = [0.0, 2e-3, 4e-3, 6e-3]
     currents = [1e-9, 39e-9, 19e-9, 59e-9]
     assert threshold(amplitudes, currents, 29e-9) == pytest.approx(2e-3 * 28 / 38)
+
+
+# ----------------------------------------------------------------------
+# Noise bench
+# ----------------------------------------------------------------------
+
+def test_noise_current_white_known_answer():
+    from fritone.noise import noise_current
+    frequency = np.logspace(3, 8, 501)
+    flat = np.where(frequency < 2e6, 1e-12, 0.0)
+    sigma, density, bandwidth = noise_current(frequency, flat)
+    assert density == pytest.approx(1e-24)
+    assert bandwidth == pytest.approx(2e6, rel=0.02)
+    assert sigma == pytest.approx(1e-12 * math.sqrt(2e6), rel=0.01)
+
+
+def test_noise_current_flicker_widens_equivalent_band():
+    from fritone.noise import noise_current
+    frequency = np.logspace(3, 8, 501)
+    white = np.where(frequency < 2e6, 1e-12, 0.0)
+    flicker = np.sqrt(white ** 2 + (1e-12) ** 2 * 1e5 / frequency * (frequency < 2e6))
+    _, _, plain = noise_current(frequency, white)
+    _, _, wider = noise_current(frequency, flicker)
+    assert wider > plain
+
+
+def test_noise_current_needs_the_band():
+    from fritone.noise import noise_current
+    frequency = np.logspace(3, 5, 101)
+    with pytest.raises(MeasureError):
+        noise_current(frequency, np.ones_like(frequency) * 1e-12)

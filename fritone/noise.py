@@ -1,0 +1,160 @@
+# ----------------------------------------------------------------------
+# noise.py  idle rectified current from the channel's own noise
+# ----------------------------------------------------------------------
+"""Idle-noise bench: an estimate, since ngspice's transient devices make no noise.
+
+The rectifier's input node is shorted to ground for signals by a 1 F capacitor, which
+leaves its operating point alone, and the current in that short is read through a CCVS. A
+.noise run then gives the density of the noise current that the amplifier and its bias
+deliver to the rectifier, and an .ac run gives the signal current per volt of input. A
+seeded trrandom current of the same density and bandwidth drives that node in an idle
+transient, and the mean rectified current with the noise is compared with the threshold
+current.
+"""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fritone.measure import MeasureError, read_wrdata
+
+NODE = "xrect.y"
+HOLD = 0.25
+QUIET = (60e-6, 80e-6)
+NOISY = (90e-6, 130e-6)
+
+COMMON = """.include {header}
+.include {netlist}
+
+VDD     vdd     0  {vdd}
+Ven     en      0  {enable}
+Iref    iref    0  {iref}
+Vcm     cm      0  0.3
+Vd      vd      0  dc 0 ac 0
+Ep      srcp    cm vd 0  0.5
+En      srcn    cm vd 0 -0.5
+Rp      srcp    inp  50k
+Rn      srcn    inn  50k
+
+Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
+Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
+Xrect   vdd 0 bpp bpn ready ro ith vint ib_rect          fritone_rect
+Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
+Vro     ro      0  {hold}
+Vith    ith     0  {hold}
+"""
+
+SPECTRUM = """Fritone noise at the rectifier input
+""" + COMMON + """Vready  ready   0  {vdd}
+Cshort  {node}  short  1
+Vshort  short   0  0
+Hsense  sense   0  Vshort 1
+
+.control
+op
+noise v(sense) vd dec 40 1k 100meg
+setplot noise1
+wrdata noise.txt onoise_spectrum
+alter vd acmag = 1
+ac dec 40 1k 100meg
+let gain_real = real(v(sense))
+let gain_imag = imag(v(sense))
+wrdata gain.txt gain_real gain_imag
+.endc
+.end
+"""
+
+IDLE = """Fritone idle transient with injected noise
+""" + COMMON + """Vready  ready_s 0  pwl(0 0 40u 0 40.005u {vdd})
+Rready  ready_s ready 1k
+* A unit Gaussian voltage through a transconductance of sigma, since a
+* trrandom current source does not give the asked deviation.
+Vnoise  unit    0  dc 0 trrandom(2 {step} {delay} 1 0)
+Gnoise  0  {node}  unit 0  {sigma}
+
+.tran 10n {stop} 0 {step}
+.control
+save i(vro) i(vith)
+run
+meas tran quiet avg i(vro) from={quiet_start} to={quiet_stop}
+meas tran noisy avg i(vro) from={noisy_start} to={noisy_stop}
+meas tran sink avg i(vith) from={quiet_start} to={noisy_stop}
+echo "quiet_a = $&quiet"
+echo "noisy_a = $&noisy"
+echo "sink_a = $&sink"
+.endc
+.end
+"""
+
+
+def noise_current(frequency, current_noise, centre=500e3):
+    """RMS current, in-band density and equivalent white bandwidth of a current noise spectrum.
+
+    The transient source is white, so its bandwidth is the one that gives the whole noise
+    power at the density found at the band's centre.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(current_noise, dtype=float) ** 2
+    if not frequency[0] < centre < frequency[-1]:
+        raise MeasureError(f"the spectrum does not reach {centre:g} Hz")
+    total = float(np.trapezoid(density, frequency))
+    in_band = float(np.interp(math.log(centre), np.log(frequency), density))
+    if not total > 0 or not in_band > 0:
+        raise MeasureError("no noise")
+    return math.sqrt(total), in_band, total / in_band
+
+
+def run(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited {result.returncode} on {name}")
+    return result.stdout
+
+
+def printed(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise MeasureError(f"{name} missing from the log")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
+                  iref=f"{500e-9 * (temp + 273.15) / 300.15:.5g}", hold=HOLD, node=NODE)
+    try:
+        run(folder, "spectrum.sp", SPECTRUM.format(**fields, enable=vdd))
+        frequency, (onoise,) = read_wrdata(folder / "noise.txt", 1)
+        _, (gain_real, gain_imag) = read_wrdata(folder / "gain.txt", 2)
+        sigma, _, bandwidth = noise_current(frequency, onoise)
+        gain = np.hypot(gain_real, gain_imag)
+
+        step = 1.0 / (2.0 * bandwidth)
+        log = run(folder, "idle.sp", IDLE.format(
+            **fields, enable=f"pwl(0 0 1u 0 1.005u {vdd})", step=f"{step:.4g}", delay=f"{QUIET[1] + 5e-6:.4g}", sigma=f"{sigma:.4g}",
+            stop=f"{NOISY[1]:.4g}", quiet_start=QUIET[0], quiet_stop=QUIET[1],
+            noisy_start=NOISY[0], noisy_stop=NOISY[1]))
+        quiet, noisy, sink = (printed(log, name) for name in ("quiet_a", "noisy_a", "sink_a"))
+    except MeasureError as error:
+        sys.exit(f"noise: {error}")
+
+    print(f"note: noise at the rectifier input {sigma * 1e9:.3g} nA rms over {bandwidth / 1e6:.3g} MHz, an estimate")
+    print(f"rect_noise_na = {sigma * 1e9:.4g}")
+    print(f"input_noise_uv = {sigma / gain.max() * 1e6:.4g}")
+    print(f"idle_quiet_na = {quiet * 1e9:.4g}")
+    print(f"idle_noise_na = {noisy * 1e9:.4g}")
+    print(f"idle_noise_over_ith = {noisy / -sink:.4g}")
+
+
+if __name__ == "__main__":
+    main()
