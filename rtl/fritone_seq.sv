@@ -12,9 +12,8 @@ module fritone_seq (
     logic clock;
     logic sync;
 
-    // The pin's edges are slower than a flop's clock pin tolerates: a 5 ns
-    // fall let D race through both latches of a dfrtp at ff_hot. The kit
-    // buffer restores sharp edges before the flops.
+    // The pin's 5 ns edges are far slower than the 1.5 ns transition the
+    // flops are characterised for, so a kit buffer sharpens them first.
     sky130_fd_sc_hd__clkbuf_2 clock_buffer (.A(clk32k), .X(clock));
 
     // EN is asynchronous: it clears both stages at once, and its rising
