@@ -15,14 +15,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from fritone.channel import blocks, reference_current
 from fritone.measure import MeasureError
 
-BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
-Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
-Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
-Xrect   vdd 0 bpp bpn ready vint vint vint ib_rect       fritone_rect
-Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
-"""
+BLOCKS = blocks("vint", "vint")
 
 DECK = """Fritone headroom at the operating point
 .include {header}
@@ -86,7 +82,7 @@ def subcircuits(text):
     return found
 
 
-def devices(text, blocks=BLOCKS):
+def devices(text, instances=BLOCKS):
     """Hierarchical ngspice names and models of the MOSFETs under the bench's blocks, diodes left out."""
     library = subcircuits(text)
     result = []
@@ -103,7 +99,7 @@ def devices(text, blocks=BLOCKS):
             elif master in library:
                 walk(name, master)
 
-    for line in blocks.splitlines():
+    for line in instances.splitlines():
         words = line.split()
         if words:
             walk(words[0].lower(), words[-1].lower())
@@ -122,8 +118,7 @@ def deck(header, netlist, vdd, temp, found):
         for quantity in ("id", "vds", "vdsat"):
             prints.append(f"let q{index}_{quantity} = {probe(name, master, quantity)}")
             prints.append(f'echo "q{index}_{quantity} = $&q{index}_{quantity}"')
-    iref = 500e-9 * (temp + 273.15) / 300.15
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{iref:.5g}",
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
                        blocks=BLOCKS, prints="\n".join(prints))
 
 

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+from fritone.channel import blocks, reference_current
 from fritone.measure import MeasureError, read_wrdata
 
 NODE = "xrect.y"
@@ -39,12 +40,7 @@ En      srcn    cm vd 0 -0.5
 Rp      srcp    inp  50k
 Rn      srcn    inn  50k
 
-Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
-Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
-Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
-Xrect   vdd 0 bpp bpn ready ro ith vint ib_rect          fritone_rect
-Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
-Vro     ro      0  {hold}
+{blocks}Vro     ro      0  {hold}
 Vith    ith     0  {hold}
 """
 
@@ -131,7 +127,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
-                  iref=f"{500e-9 * (temp + 273.15) / 300.15:.5g}", hold=HOLD, node=NODE)
+                  iref=f"{reference_current(temp):.5g}", hold=HOLD, node=NODE, blocks=blocks())
     try:
         run(folder, "spectrum.sp", SPECTRUM.format(**fields, enable=vdd))
         frequency, (onoise,) = read_wrdata(folder / "noise.txt", 1)

@@ -14,6 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from fritone.channel import blocks, reference_current
 from fritone.measure import MeasureError, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
@@ -40,12 +41,7 @@ Bn      srcn    0  v = 0.3 - 0.5*v(env)*v(carrier)
 Rp      srcp    inp  50k
 Rn      srcn    inn  50k
 
-Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
-Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
-Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
-Xrect   vdd 0 bpp bpn ready ro ith vint ib_rect          fritone_rect
-Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
-Vro     ro      0  {hold}
+{blocks}Vro     ro      0  {hold}
 Vith    ith     0  {hold}
 
 .tran 20n {stop} 0 20n
@@ -82,8 +78,8 @@ def deck(header, netlist, vdd, temp):
         measures.append(f"meas tran ith{index} avg i(vith) from={start:.4g} to={end:.4g}")
         measures.append(f'echo "ro{index} = $&ro{index}"')
         measures.append(f'echo "ith{index} = $&ith{index}"')
-    iref = 500e-9 * (temp + 273.15) / 300.15
-    return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{iref:.5g}", envelope=pwl,
+    return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
+                       blocks=blocks(), envelope=pwl,
                        frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures))
 
 
