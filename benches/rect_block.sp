@@ -65,7 +65,7 @@ foreach dev xpg1 xpg2 xpg3 xpg4 xpg5 xpg6 xcp xcn xa2o1 xa2o2 xa2o3 xa2o4
     set least_device = $dev
   end
 end
-foreach dev xa2o5 xslo xpsr1 xmnc xmqo xmqc xpbn1 xkno
+foreach dev xa2o5 xslo xpsr1 xmnc xmqo xmqc xpbn1 xkno xgc
   let margin = @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   if margin < least_headroom
     let least_headroom = margin

@@ -39,12 +39,14 @@ XPTH3    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XPTH4    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPTH5    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPA1     GN     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 10 nA through the stack
-XPG1     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ the rest of the 130 nA in XCA bypasses the stack
-XPG2     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPG3     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPG4     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPG5     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPG6     GP     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG1     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ the rest of the 130 nA in XCA bypasses the stack
+XPG2     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG3     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG4     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG5     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPG6     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XGC      GP     VSS    GB     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ cascode into GP, gate at VSS
+XGS      GB     READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ while READY is low, pulls GB down and cuts off XGC
 
 XREF     NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA, gate line of the cancel sink and servo level
 
@@ -112,10 +114,22 @@ XSB      X1     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1    
 XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
 XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 95 nA
-XPSR1    SR     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSR1    SC     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XSR      SR     SR     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=20    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ quiet servo level, kept off the cancel gate line
 
-XCS      S      VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, servo corner near 20 kHz
+* While READY is low the clamp holds the servo capacitor at most about 0.2 V
+* under SR, so that the start-up of the bias and the core cannot park it at
+* VSS. Near SR it passes under 0.3 nA, which the fast servo absorbs. While
+* READY is high its gate is grounded, since even that current would shift the
+* slow servo's null.
+XSCD     SC     SC     SR     VSS    sky130_fd_pr__nfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ clamp level, one lvt weak-inversion Vgs over SR
+XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ regular Vt over the lvt level, so it opens only well under SR
+XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
+XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
+
+* The resistor adds a zero near 500 kHz, about 15 degrees of phase for the fast servo.
+XRZ      S      SZ     VSS    sky130_fd_pr__res_high_po_0p35  l=110
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, servo corner near 20 kHz
 
 * ======================================================================
 * Conveyor
@@ -136,23 +150,21 @@ XFP3     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1    
 XFP4     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP5     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* While READY is low the main followers dump into the rails and extra stack
-* current speeds the conveyor, so the servo can run ten times faster.
+* While READY is low the main followers are cut off, so the whole signed
+* current runs through the sense followers, and 120 nA more stack current
+* speeds the conveyor and the sense nodes. The servo then runs about seven
+* times faster and slews its node with the full range of the conveyor. XGS
+* sinks the bypass of XCA at the same time, so that XCA carries about 130 nA
+* in both modes and Y and the servo's null do not move when READY rises.
 XWN      DN     READY  FN     VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XWP      FP     READY  DP     VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XDN      FN     READY  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
-XDP      FP     READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XPX1     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 200 nA more stack current while READY is low
+XPX1     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 120 nA more stack current while READY is low
 XPX2     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPX3     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPX4     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPX5     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPX6     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPX7     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPX8     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPX9     GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPX10    GX     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XWX      GN     READY  GX     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ L 0.5 keeps the leakage at ff_hot under 10 pA
 
 * ======================================================================
@@ -188,17 +200,12 @@ XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1.7  
 XKP1     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* The slow output is a long device of about a tenth the strength of the diode.
-* While READY is low the fast output adds nine tenths, for a servo ten times faster.
+* The output is a long device, four to ten times weaker than the diode.
 XKND     KN     KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ small, for a sense pole above 150 kHz at rest
 XKNO     S      KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=2     ad=0.122  as=0.122  pd=1.42   ps=1.42
-XKNF     KNF    KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.55  ad=0.122  as=0.122  pd=1.42   ps=1.42
-XKNW     S      READYB KNF    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XKPD     KP     KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58    $ wide to balance the lvt slow output against XKNO
+XKPD     KP     KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58    $ wide to balance the lvt output against XKNO
 XKPO     S      KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=5     ad=0.122  as=0.122  pd=1.42   ps=1.42
-XKPF     KPF    KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.25  l=0.5   ad=0.652  as=0.652  pd=5.08   ps=5.08
-XKPW     S      READYB KPF    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ======================================================================
 * Threshold sink
@@ -234,15 +241,19 @@ Cw_X2      X2     VSS 12f
 Cw_Y       Y      VSS 46f
 Cw_SL      SL     VSS 4f
 Cw_ST      ST     VSS 4f
-Cw_S       S      VSS 7f
+Cw_S       S      VSS 6f
+Cw_SZ      SZ     VSS 5f
 Cw_SR      SR     VSS 4f
+Cw_SC      SC     VSS 5f
+Cw_SG      SG     VSS 5f
 Cw_GM      GM     VSS 3f
-Cw_FN      FN     VSS 8f
-Cw_FP      FP     VSS 8f
+Cw_FN      FN     VSS 7f
+Cw_FP      FP     VSS 7f
+Cw_GX      GX     VSS 9f
+Cw_GB      GB     VSS 10f
 Cw_DN      DN     VSS 4f
 Cw_DP      DP     VSS 4f
-Cw_READYB  READYB VSS 7f
-Cw_GX      GX     VSS 12f
+Cw_READYB  READYB VSS 6f
 Cw_RN1     RN1    VSS 3f
 Cw_VBP     VBP    VSS 5f
 Cw_PC      PC     VSS 3f
@@ -250,9 +261,7 @@ Cw_VBN     VBN    VSS 4f
 Cw_DQ      DQ     VSS 4f
 Cw_RQ1     RQ1    VSS 3f
 Cw_BN1     BN1    VSS 3f
-Cw_KN      KN     VSS 6f
-Cw_KP      KP     VSS 6f
-Cw_KNF     KNF    VSS 3f
-Cw_KPF     KPF    VSS 3f
+Cw_KN      KN     VSS 5f
+Cw_KP      KP     VSS 5f
 
 .ends fritone_rect

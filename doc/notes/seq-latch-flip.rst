@@ -1,5 +1,5 @@
-Sequencer latch flipped by trapezoidal integration
-==================================================
+Sequencer latch flipping between clock edges
+============================================
 
 wake_6mv at ff_hot flagged WAKE at 25.9 us, before the burst and before ready
 was due. READY rose at 25.26 us, while CLK32K fell through mid-rail. The first
@@ -8,7 +8,11 @@ flops are characterised for, and a clock buffer was put ahead of the flops.
 The flag came back in a later run. Probing the ready flop showed its master
 storage node falling from 1.98 V to 0.33 V within one 0.27 ns time step, with
 the flop's own clock steady high and its keeper on, so nothing in the circuit
-drove it. Trapezoidal integration rang on the latch at that step. Every
-simulation of the project now uses Gear integration (method=gear), and READY
-then rises on the second clock edge at 40.52 us. The clock buffer stays,
-because the flops should still not see the pin's slow edges.
+drove it. With Gear integration (method=gear), which every simulation of the
+project now uses, READY rises on the second clock edge at 40.52 us. A later
+variant of the rectifier that hung a 20 um device on READY showed the same
+flip at ff_hot under Gear integration, so whether the flip is numerical or
+coupled in through the flop's load is not settled. That device was moved to
+the rectifier's local inverted READY, and the current netlist raises READY at
+40.52 us at every corner. The clock buffer stays, because the flops should
+still not see the pin's slow edges.
