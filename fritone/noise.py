@@ -104,6 +104,17 @@ def noise_current(frequency, current_noise, centre=500e3):
     return math.sqrt(total), in_band, total / in_band
 
 
+def input_noise(frequency, current_noise, gain):
+    """Input-referred noise over the band where the gain is within 3 dB of its peak."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    band = gain >= gain.max() / math.sqrt(2)
+    if band.sum() < 2:
+        raise MeasureError("the gain's -3 dB band holds fewer than two points")
+    density = (np.asarray(current_noise, dtype=float)[band] / gain[band]) ** 2
+    return math.sqrt(float(np.trapezoid(density, frequency[band])))
+
+
 def run(folder, name, text):
     path = folder / name
     path.write_text(text)
@@ -133,7 +144,7 @@ def main():
         frequency, (onoise,) = read_wrdata(folder / "noise.txt", 1)
         _, (gain_real, gain_imag) = read_wrdata(folder / "gain.txt", 2)
         sigma, _, bandwidth = noise_current(frequency, onoise)
-        gain = np.hypot(gain_real, gain_imag)
+        referred = input_noise(frequency, onoise, np.hypot(gain_real, gain_imag))
 
         step = 1.0 / (2.0 * bandwidth)
         log = run(folder, "idle.sp", IDLE.format(
@@ -146,7 +157,7 @@ def main():
 
     print(f"note: noise at the rectifier input {sigma * 1e9:.3g} nA rms over {bandwidth / 1e6:.3g} MHz, an estimate")
     print(f"rect_noise_na = {sigma * 1e9:.4g}")
-    print(f"input_noise_uv = {sigma / gain.max() * 1e6:.4g}")
+    print(f"input_noise_uv = {referred * 1e6:.4g}")
     print(f"idle_quiet_na = {quiet * 1e9:.4g}")
     print(f"idle_noise_na = {noisy * 1e9:.4g}")
     print(f"idle_noise_over_ith = {noisy / -sink:.4g}")

@@ -234,3 +234,12 @@ def test_noise_current_needs_the_band():
     frequency = np.logspace(3, 5, 101)
     with pytest.raises(MeasureError):
         noise_current(frequency, np.ones_like(frequency) * 1e-12)
+
+
+def test_input_noise_over_the_gain_band():
+    from fritone.noise import input_noise
+    frequency = np.linspace(1e5, 1e6, 901)
+    gain = np.where((frequency >= 4e5) & (frequency <= 6e5), 2e-6, 1e-7)
+    noise = np.full_like(frequency, 2e-12)
+    assert input_noise(frequency, noise, gain) == pytest.approx(1e-6 * math.sqrt(2e5), rel=0.01)
+    assert input_noise(frequency, 2 * noise, gain) == pytest.approx(2e-6 * math.sqrt(2e5), rel=0.01)

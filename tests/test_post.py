@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------
+# test_post.py  bench figures from known waveforms
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from fritone import post
+
+
+def write(folder, name, time, *columns):
+    rows = [" ".join(f"{t:.9e} {c[k]:.9e}" for c in columns) for k, t in enumerate(time)]
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def step(time, at, high=1.8):
+    return np.where(time >= at, high, 0.0)
+
+
+def figures(capsys):
+    out = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            out[name] = float(value)
+    return out
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path
+
+
+TIME = np.linspace(0, 300e-6, 3001)
+
+
+def test_wake_latency(run, capsys):
+    write(run, "wake.txt", TIME, step(TIME, 71e-6))
+    post.main(["wake", "--start", "50e-6"])
+    assert figures(capsys)["latency_us"] == pytest.approx(21.0, abs=0.2)
+
+
+def test_wake_without_flag_is_the_rest_of_the_run(run, capsys):
+    write(run, "wake.txt", TIME, np.zeros_like(TIME))
+    post.main(["wake", "--start", "50e-6"])
+    assert figures(capsys)["latency_us"] == pytest.approx(250.0)
+
+
+def test_wake_before_the_burst_is_not_a_latency(run, capsys):
+    write(run, "wake.txt", TIME, step(TIME, 20e-6))
+    post.main(["wake", "--start", "50e-6"])
+    assert figures(capsys)["latency_us"] == pytest.approx(250.0)
+
+
+def test_reject_counts_flags_after_ready(run, capsys):
+    flag = step(TIME, 100e-6) - step(TIME, 120e-6) + step(TIME, 200e-6)
+    flag += step(TIME, 10e-6) - step(TIME, 20e-6)
+    write(run, "wake.txt", TIME, flag, step(TIME, 40.5e-6))
+    post.main(["reject", "--start", "45e-6", "--length", "200e-6"])
+    result = figures(capsys)
+    assert result["wakes"] == 2
+    assert result["tone_after_ready_us"] == pytest.approx(200.0)
+
+
+def test_reject_tone_cut_by_late_ready(run, capsys):
+    write(run, "wake.txt", TIME, np.zeros_like(TIME), step(TIME, 60e-6))
+    post.main(["reject", "--start", "45e-6", "--length", "200e-6"])
+    assert figures(capsys)["tone_after_ready_us"] == pytest.approx(185.0, abs=0.2)
+
+
+def test_reject_without_ready_fails(run):
+    write(run, "wake.txt", TIME, np.zeros_like(TIME), np.zeros_like(TIME))
+    with pytest.raises(SystemExit):
+        post.main(["reject", "--start", "45e-6", "--length", "200e-6"])
+
+
+def test_power_up_figures(run, capsys):
+    write(run, "burst.txt", TIME, step(TIME, 91.1e-6))
+    write(run, "quiet.txt", TIME, 1.8 - step(TIME, 1e-6))
+    post.main(["power_up", "--enable", "10.1e-6"])
+    result = figures(capsys)
+    assert result["enable_to_valid_us"] == pytest.approx(81.0, abs=0.2)
+    assert result["spurious_flags"] == 1
+
+
+def test_power_sign_and_scale(run, capsys):
+    current = np.where(TIME < 100e-6, -10e-6, -20e-6)
+    write(run, "supply.txt", TIME, current)
+    post.main(["power", "--figure", "power_uw", "--start", "0", "--stop", "200e-6"])
+    assert figures(capsys)["power_uw"] == pytest.approx(27.0, rel=0.01)
+    post.main(["power", "--figure", "idd_na", "--start", "150e-6", "--stop", "250e-6"])
+    assert figures(capsys)["idd_na"] == pytest.approx(20000.0, rel=0.01)
+
+
+def test_missing_file_fails(run):
+    with pytest.raises(SystemExit):
+        post.main(["wake", "--start", "50e-6"])
