@@ -38,7 +38,7 @@ are run while designing and are not part of CI.
      - high
      - Copies cross-connected, a servo nulls the DC of d, then the gain.
      - ``threshold`` prints idle_over_ith for 40 samples at tt, at most
-       0.23 against 0.25 (row ``idle_rect``). A separate no-input wake count
+       0.18 against 0.25 (row ``idle_rect``). A separate no-input wake count
        per sample is not built. The no-input runs of ``power_up`` cover
        the whole channel.
    * - R3
@@ -46,16 +46,16 @@ are run while designing and are not part of CI.
        nothing woke.
      - high
      - Two-stage class-A amplifier after the servo.
-     - ``rect_block`` .ac: bandwidth 2.04 to 2.43 MHz, gain at 500 kHz
-       within 0.14 dB of its peak at tt, ss_cold and ff_hot.
+     - ``rect_block`` .ac: bandwidth 2.25 to 2.65 MHz, gain at 500 kHz
+       within 0.13 dB of its peak at tt, ss_cold and ff_hot.
    * - R4
      - The signal table left out beta and the copy loading, so A_th was
        3.7 to 4.4 mV and a 5 mV burst took 47 to 122 us.
      - high
      - Signal chain sized from the full expressions, then the threshold
        sink set on the whole channel.
-     - ``threshold`` with nominal devices, 2.66 to 3.36 mV over the corners
-       (row ``threshold_window``), and ``wake_5mv`` at tt, 21.6 us.
+     - ``threshold`` with nominal devices, 2.64 to 3.30 mV over the corners
+       (row ``threshold_window``), and ``wake_5mv`` at tt, 24.6 us.
    * - R5
      - With a constant reference, weak-inversion gm moves 1.26 times from
        0 to 70 C, and the locked corners hide it.
@@ -69,8 +69,8 @@ are run while designing and are not part of CI.
        to 110 us after EN. A bench with no input cannot show a valid flag.
      - high
      - enable_to_valid measured to a correct WAKE with the burst present.
-     - ``power_up`` at every corner, worst 86.6 us at ss_cold. Its no-input
-       run gives one spurious flag at ss_cold, which is open.
+     - ``power_up`` at every corner, worst 89.4 us at ss_cold. Its no-input
+       run, with EN just before an edge, gives no flag at any corner.
    * - R7
      - pfet_01v8 at 0.75 uA needs near 1 V of Vsg at ss_cold, leaving the
        tail 0.07 to 0.18 V at a 0.5 V common mode.
@@ -119,24 +119,26 @@ are run while designing and are not part of CI.
        42 uW.
      - medium
      - Two-stage amplifier with a gain of 25, fritone_rect at 3.9 uA.
-     - ``listen_power`` 18.6 uW at tt. ``threshold_sigma`` is 17% against
-       12%, with about 9% from the amplifier gain, so it is open.
+     - ``listen_power`` 18.6 uW at tt. ``threshold_sigma`` is 11.9% against
+       12%, met with little margin. The amplifier gain alone spreads about
+       9% over five samples of ``rect_block``.
    * - R15
      - C_int V_trip / I_th was 12.3 us at ss_cold, so WAKE came 85 us
        after EN.
      - medium
      - Detection budget taken at ss_cold. I_th is now 18.7 nA, which makes
        the constant 12.8 us at tt.
-     - ``power_up`` at ss_cold with the burst, 86.6 us. ``wake_6mv`` at every
-       corner, worst 22.9 us at ss_cold.
+     - ``power_up`` at ss_cold with the burst, 89.4 us. ``wake_6mv`` at every
+       corner, worst 27.2 us at ss_cold.
    * - R16
      - Shot noise of the copies and of the amplifier's bias, rectified,
        is 0.25 to 0.55 of I_th, and no noiseless transient sees it.
      - medium
      - Amplifier bandwidth 1.5 to 3 MHz. The input bias is still 80 to
        100 nA rather than tens of nA.
-     - ``idle_noise``: 0.51 to 0.83 of I_th against 0.25, an estimate from
-       .noise. Open.
+     - ``idle_noise``: 0.48 to 0.81 of I_th against 0.25, an estimate from
+       .noise, with 820 to 840 uV rms referred to the input over the
+       channel's band. Open.
 
 2 Second review
 ===============

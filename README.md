@@ -1,0 +1,112 @@
+# Fritone
+
+Fritone is a SKY130 hard macro that listens to the baseband of an envelope
+detector in a wearable patch and raises a wake flag when a 500 kHz subcarrier is
+present. The differential input is turned into current by a degenerated PMOS
+transconductor and filtered by a differential current-mode MOSFET-C band-pass
+biquad built on the Ford-Girling parallel C-D simulator, with no op-amp. The
+difference of the two band-pass copy currents is servoed, amplified, full-wave
+rectified in current mode and integrated against a mirrored threshold current.
+A hysteretic comparator and a small sequencer, which blanks the flag until the
+second rising edge of the 32.768 kHz clock after enable, drive WAKE. Every
+analog block is a hand-written SPICE subcircuit on the kit's 1.8 V devices.
+
+## 1 Block diagram
+
+```
+          ┌────────────┐  TP,TN  ┌────────────────┐  BPP,BPN  ┌──────────────────────────┐  VINT  ┌─────────┐  CMP  ┌─────────┐
+INP,INN ─►│ fritone_gm ├────────►│ fritone_biquad ├──────────►│ fritone_rect             ├───────►│ fritone ├──────►│ fritone ├─► WAKE
+          │ 7 uS/side  │         │ C-D band-pass  │  copies   │ servo, gain 25, class-AB │        │ _cmp    │       │ _seq    │
+          └────────────┘         └────────────────┘           │ rectifier, I_th, C_int   │◄─READY─┴─────────┘◄──────┤         │
+                                                              └──────────────────────────┘                 EN,CLK32K►└─────────┘
+IREF (PTAT) ─► fritone_bias: 100 nA to each block, VTRIP, EN power-down
+```
+
+## 2 Results
+
+The table lists every row of the sign-off configuration from the full
+`make check` run of 2026-12-24 (signoff 1.6c), at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every figure comes from the
+schematic: the biquad core is not drawn yet, so the rows that the
+specification sets on the extracted core (wake_corners, f0, q) are judged on
+the schematic too. The rows below the logic rows are the project's own. The
+idle-noise row is an estimate, because ngspice's devices make no noise in a
+transient: its bench also puts the input-referred noise over the channel's
+band at 820 to 840 uV rms.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.6 | | | met |
+| wake_corners: 6 mV burst to WAKE (us) | at most 60 | 18.8 | 27.2 | 13.3 | met |
+| reject_150k: wakes on a 4 mV tone at 150 kHz | 0 | 0 | 0 | 0 | met |
+| reject_1m5: wakes on a 4 mV tone at 1.5 MHz | 0 | 0 | 0 | 0 | met |
+| f0: band-pass centre frequency (kHz) | 400 to 625 | 508.5 | 444.5 | 582.6 | met |
+| q: band-pass pole Q | 1.1 to 2.0 | 1.437 | 1.434 | 1.435 | met |
+| stability: least phase margin (deg) | at least 45 | 63.9 | 55.6 | 76.9 | met |
+| threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.119 | | | met |
+| threshold_sigma_stretch | at most 0.06 | 0.119 | | | missed (stretch) |
+| hd2_stretch: second harmonic rejection (dB) | at least 40 | 112.8 | | | met (stretch) |
+| listen_power (uW) | at most 35 | 18.6 | | | met |
+| power_down: supply current (nA) | at most 100 | 2.9 | 2.1 | 5.7 | met |
+| enable_to_valid (us) | at most 100 | 80.4 | 89.4 | 72.5 | met |
+| spurious_flags | 0 | 0 | 0 | 0 | met |
+| model_f0, logic_bench, logic_reset, flow slacks and violations | | | | | not built |
+| headroom: least Vds - Vdsat (mV) | at least 100 | 119.8 | 118.1 | 120.8 | met |
+| headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 123.0 | met |
+| f0_ss_hot, f0_ff_cold: f0 at the crossings (kHz) | 400 to 625 | | 453.5 | 575.2 | met |
+| q_ss_hot, q_ff_cold: Q at the crossings | 1.1 to 2.0 | | 1.42 | 1.45 | met |
+| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.93 | 3.30 | 2.64 | met |
+| threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.02 to 3.81 | | | missed, 2 of 40 |
+| idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.12 to 0.18 | | | met |
+| idle_noise: rectified noise over I_th, an estimate | at most 0.25 | 0.56 | 0.48 | 0.81 | missed |
+
+Rows that are not met, and parts that are not built yet, are listed with their
+reasons in `signoff/pending`, which `make check` prints at the end. Design
+failures met on the way, with their causes and fixes, are in `doc/notes/`. The
+review of the plan and the test that covers each finding are in
+`doc/design_review.rst`.
+
+## 3 Getting started
+
+Two commands cover normal use:
+
+```
+make demo     # simulates a 5 mV burst at tt and writes doc/wake_5mv.png
+make check    # builds everything, runs signoff on each configuration, runs pytest, prints signoff/pending
+```
+
+One bench at one corner is `make bench BENCH=wake_6mv CORNER=ss_cold`, which
+calls `signoff sim signoff/fritone.toml BENCH --corner CORNER`.
+
+## 4 Tools
+
+The project needs the tools below. `.ci/run` installs the Python packages from
+`requirements.txt` and the Debian packages it uses; the rest come with the
+machine.
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off, which runs every bench at every corner and holds each figure to its limit |
+| ngspice 45 | every simulation, with the kit's models |
+| Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models and standard cells |
+| Python 3 with numpy, matplotlib and pytest | measurement code, gm/ID sweeps, plots and tests |
+
+`signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
+which is where the channel is today.
+
+## 5 Files
+
+The repository is laid out as below.
+
+| Path | Contents |
+|---|---|
+| `spice/` | one subcircuit for each block, `fritone.spice` the channel, `fritone_seq.spice` generated from the RTL |
+| `rtl/`, `syn/` | the sequencer in SystemVerilog and its Yosys script |
+| `benches/` | ngspice decks of the sign-off rows and the block benches |
+| `fritone/` | measurement code that the benches call |
+| `scripts/` | gm/ID sweep, netlist converter for the sequencer, demo plot |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | design review, design notes and plots |
