@@ -4,8 +4,9 @@ Threshold above its window at tt
 The first threshold bench on the whole channel gave 3.86 mV at tt against
 2.9 mV, above the 3.8 mV end of the window. The biquad's copy gain came out at
 0.059 uA/V from input to copy difference (k of 0.24 and beta of 0.41), a quarter
-under the plan, and the transconductor later moved from 8 uS to 7 uS per side.
+under the signal budget of the Fritone architecture (Section 4), and the
+transconductor later moved from 8 uS to 7 uS per side.
 The threshold sink was cut from 29 nA to 18.7 nA (output units of W 1.45 um
-against a seven-unit diode), which gives 2.96 mV at tt. The integrator's
+against a seven-unit diode), which gives about 2.9 mV at tt. The integrator's
 constant C_int V_trip / I_th grows to 13 us, so a 5 mV burst wakes later than
-the plan's 14 us.
+the 14 us of that section.
