@@ -7,6 +7,10 @@ The rectifier's output (RO) and threshold sink (ITH) pins are named apart so tha
 bench can hold them at a voltage and read their currents; joined to vint they make the
 channel's integrator node, as in spice/fritone.spice.
 """
+import re
+import subprocess
+
+from fritone.measure import MeasureError
 
 BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
@@ -15,7 +19,7 @@ Xrect   vdd 0 bpp bpn ready {ro} {ith} vint ib_rect      fritone_rect
 Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 """
 
-CELLS = ["fritone_bias", "fritone_gm", "fritone_biquad", "fritone_rect", "fritone_cmp"]
+PRINTED = re.compile(r"(\w+) = (\S+)$")
 
 
 def blocks(ro="ro", ith="ith"):
@@ -25,3 +29,27 @@ def blocks(ro="ro", ith="ith"):
 def reference_current(temp):
     """IREF at temp (C): 500 nA at 27 C, proportional to absolute temperature."""
     return 500e-9 * (temp + 273.15) / 300.15
+
+
+def simulate(folder, name, text):
+    """Write a deck into the run folder, run ngspice on it, keep its log and return stdout."""
+    path = folder / name
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited {result.returncode} on {name}, see {path.with_suffix('.log').name}")
+    return result.stdout
+
+
+def printed(log):
+    """Values that a deck echoed as `name = number`, one to a line."""
+    values = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return values

@@ -11,11 +11,10 @@ saturated with margin, so its margin is counted.
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from fritone.channel import blocks, reference_current
+from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError
 
 BLOCKS = blocks("vint", "vint")
@@ -123,11 +122,7 @@ def deck(header, netlist, vdd, temp, found):
 
 
 def margins(log, found, triode=TRIODE):
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"(q\d+_\w+) = (\S+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = printed(log)
     result = []
     for index, (name, _) in enumerate(found):
         try:
@@ -145,16 +140,12 @@ def margins(log, found, triode=TRIODE):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    found = devices(Path(netlist).read_text())
-    path = folder / "headroom.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, float(os.environ["SIGNOFF_VDD"]),
-                         float(os.environ["SIGNOFF_TEMP"]), found))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "headroom.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"headroom: ngspice exited {result.returncode}, see headroom.log")
     try:
-        ranked = margins(result.stdout, found)
+        found = devices(Path(netlist).read_text())
+        log = simulate(folder, "headroom.sp", deck(os.environ["SIGNOFF_HEADER"], netlist,
+                                                   float(os.environ["SIGNOFF_VDD"]),
+                                                   float(os.environ["SIGNOFF_TEMP"]), found))
+        ranked = margins(log, found)
     except MeasureError as error:
         sys.exit(f"headroom: {error}")
     for margin, name in ranked[:5]:

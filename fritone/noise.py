@@ -13,13 +13,12 @@ current.
 """
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fritone.channel import blocks, reference_current
+from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, read_wrdata
 
 NODE = "xrect.y"
@@ -115,24 +114,6 @@ def input_noise(frequency, current_noise, gain):
     return math.sqrt(float(np.trapezoid(density, frequency[band])))
 
 
-def run(folder, name, text):
-    path = folder / name
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    path.with_suffix(".log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited {result.returncode} on {name}")
-    return result.stdout
-
-
-def printed(log, name):
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise MeasureError(f"{name} missing from the log")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -140,18 +121,22 @@ def main():
     fields = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], vdd=vdd,
                   iref=f"{reference_current(temp):.5g}", hold=HOLD, node=NODE, blocks=blocks())
     try:
-        run(folder, "spectrum.sp", SPECTRUM.format(**fields, enable=vdd))
+        simulate(folder, "spectrum.sp", SPECTRUM.format(**fields, enable=vdd))
         frequency, (onoise,) = read_wrdata(folder / "noise.txt", 1)
         _, (gain_real, gain_imag) = read_wrdata(folder / "gain.txt", 2)
         sigma, _, bandwidth = noise_current(frequency, onoise)
         referred = input_noise(frequency, onoise, np.hypot(gain_real, gain_imag))
 
         step = 1.0 / (2.0 * bandwidth)
-        log = run(folder, "idle.sp", IDLE.format(
+        log = simulate(folder, "idle.sp", IDLE.format(
             **fields, enable=f"pwl(0 0 1u 0 1.005u {vdd})", step=f"{step:.4g}", delay=f"{QUIET[1] + 5e-6:.4g}", sigma=f"{sigma:.4g}",
             stop=f"{NOISY[1]:.4g}", quiet_start=QUIET[0], quiet_stop=QUIET[1],
             noisy_start=NOISY[0], noisy_stop=NOISY[1]))
-        quiet, noisy, sink = (printed(log, name) for name in ("quiet_a", "noisy_a", "sink_a"))
+        values = printed(log)
+        missing = [name for name in ("quiet_a", "noisy_a", "sink_a") if name not in values]
+        if missing:
+            raise MeasureError(f"{', '.join(missing)} missing from the log")
+        quiet, noisy, sink = values["quiet_a"], values["noisy_a"], values["sink_a"]
     except MeasureError as error:
         sys.exit(f"noise: {error}")
 

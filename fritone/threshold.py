@@ -9,12 +9,10 @@ amplitudes. The detection threshold is the amplitude at which the mean rectified
 current equals the threshold current.
 """
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from fritone.channel import blocks, reference_current
+from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
@@ -23,7 +21,6 @@ SETTLE = 60e-6
 STEP = 25e-6
 WINDOW = 15e-6
 HOLD = 0.15
-PRINTED = re.compile(r"((?:ro|ith)\d+) = (\S+)$")
 
 DECK = """Fritone threshold of one sample
 .include {header}
@@ -84,11 +81,7 @@ def deck(header, netlist, vdd, temp):
 
 
 def parse(log):
-    values = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = printed(log)
     rectified, sink = [], []
     for index in range(len(AMPLITUDES)):
         if f"ro{index}" not in values or f"ith{index}" not in values:
@@ -113,14 +106,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    path = folder / "threshold.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "threshold.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"threshold: ngspice exited {result.returncode}, see threshold.log")
     try:
-        rectified, sink = parse(result.stdout)
+        log = simulate(folder, "threshold.sp",
+                       deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp))
+        rectified, sink = parse(log)
         for amplitude, current in zip(AMPLITUDES, rectified):
             print(f"note: {amplitude * 1e3:g} mV gives {current * 1e9:.3g} nA rectified")
         for name, value in figures(rectified, sink).items():

@@ -243,3 +243,12 @@ def test_input_noise_over_the_gain_band():
     noise = np.full_like(frequency, 2e-12)
     assert input_noise(frequency, noise, gain) == pytest.approx(1e-6 * math.sqrt(2e5), rel=0.01)
     assert input_noise(frequency, 2 * noise, gain) == pytest.approx(2e-6 * math.sqrt(2e5), rel=0.01)
+
+
+def test_printed_takes_echoed_numbers_only():
+    from fritone.channel import printed
+    log = ("sink_a = -1.87e-08\n"
+           "quiet               =  2.959e-09 from=  6.0e-05 to=  8.0e-05\n"
+           "noisy_a = nan(ind)x\n"
+           "Circuit: * run at tt, 1.8 v, 27 c\n")
+    assert printed(log) == {"sink_a": -1.87e-08}
