@@ -1,6 +1,6 @@
 Fritone second harmonic at the band-pass output
 * ----------------------------------------------------------------------
-* hd2.sp  10 mV tone at 500 kHz, copy difference waveform
+* hd2.sp  10 mV tone at 500 kHz, both band-pass copy currents
 * ----------------------------------------------------------------------
 .include ../spice/fritone.spice
 .include stimulus.spice
@@ -25,7 +25,6 @@ Vbpn    bpn  bpn_core  0
 .control
 save i(vbpp) i(vbpn)
 run
-let d = i(vbpp) - i(vbpn)
-wrdata hd2.txt d
+wrdata hd2.txt i(vbpp) i(vbpn)
 .endc
 .end

@@ -90,9 +90,14 @@ def biquad(args):
 
 
 def hd2(args):
-    time, (difference,) = read_wrdata(run_file("hd2.txt"), 1)
+    # The copy difference cancels the second harmonic of matched halves, so each
+    # band-pass output is judged alone and the worse one is the figure.
+    time, copies = read_wrdata(run_file("hd2.txt"), 2)
     keep = time >= args.settle
-    figure("hd2_rejection_db", harmonic_rejection(time[keep], difference[keep], args.frequency))
+    rejections = [harmonic_rejection(time[keep], copy[keep], args.frequency) for copy in copies]
+    for name, rejection in zip(("bpp", "bpn"), rejections):
+        print(f"note: {name} second harmonic {rejection:.1f} dB below the carrier")
+    figure("hd2_rejection_db", min(rejections))
 
 
 COMMANDS = {"wake": wake, "reject": reject, "power_up": power_up, "power": power,

@@ -96,3 +96,27 @@ def test_power_sign_and_scale(run, capsys):
 def test_missing_file_fails(run):
     with pytest.raises(SystemExit):
         post.main(["wake", "--start", "50e-6"])
+
+
+# ----------------------------------------------------------------------
+# Second harmonic
+# ----------------------------------------------------------------------
+
+def copy_current(time, rejection_db):
+    carrier = 2 * np.pi * 500e3 * time
+    return 40e-9 + 10e-9 * np.sin(carrier) + 10e-9 * 10 ** (-rejection_db / 20) * np.cos(2 * carrier)
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 30.0), (30.0, 40.0)])
+def test_hd2_takes_the_worse_copy(run, capsys, first, second):
+    time = np.linspace(0, 60e-6, 60001)
+    write(run, "hd2.txt", time, copy_current(time, first), copy_current(time, second))
+    post.main(["hd2", "--settle", "40e-6"])
+    assert figures(capsys)["hd2_rejection_db"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_hd2_needs_both_copies(run):
+    time = np.linspace(0, 60e-6, 60001)
+    write(run, "hd2.txt", time, copy_current(time, 40.0))
+    with pytest.raises(SystemExit):
+        post.main(["hd2", "--settle", "40e-6"])

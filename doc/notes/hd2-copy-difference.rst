@@ -1,0 +1,13 @@
+Second harmonic taken on the copy difference
+============================================
+
+The hd2 bench first read the copy difference of the two halves, which gave
+112.8 dB of rejection at tt on the schematic. The difference cancels the second
+harmonic exactly when the halves are identical, so that figure was the
+simulator's floor and said nothing about the band-pass output.
+
+The bench now writes both copy currents and judges each alone, with the worse
+one as the figure. On the first-cut core, with its 0.5 um2 copies, a single
+band-pass output gave 26.1 dB at tt (run build/signoff/lead-hd2, schematic),
+against the 40 dB stretch goal. The 10 mV tone modulates the M2 current by
+some 20%, and the weak-inversion exponential makes the second harmonic.
