@@ -20,7 +20,7 @@ Bref2    iref2   0  I = 500n*(temper+273.15)/300.15*v(en)/{vdd}
 * ----------------------------------------------------------------------
 * Instance with stand-in PMOS diodes at the outputs
 * ----------------------------------------------------------------------
-X1       vdd  0  iref1  en  gm1  bq1  rect1  cmp1  vtrip1  fritone_bias
+X1       vdd  0  iref1  en  gm1  bq1  rect1  cmp1  vtrip1  valid1  fritone_bias
 Vam_gm   dgm    gm1    0
 Vam_bq   dbq    bq1    0
 Vam_rect drect  rect1  0
@@ -35,7 +35,7 @@ Xgate    0  vtrip1  0  0  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1  ad=1.16  as=1.1
 * ----------------------------------------------------------------------
 * Instance with the pins held by voltage sources
 * ----------------------------------------------------------------------
-X2       vdd2  0  iref2  en  gm2  bq2  rect2  cmp2  vtrip2  fritone_bias
+X2       vdd2  0  iref2  en  gm2  bq2  rect2  cmp2  vtrip2  valid2  fritone_bias
 Vp_gm    gm2    0  {vpin}
 Vp_bq    bq2    0  {vpin}
 Vp_rect  rect2  0  {vpin}
@@ -47,7 +47,7 @@ Vp_cmp   cmp2   0  {vpin}
 VDD3     vdd3    0  {vdd}
 VEN3     en3     0  pwl(0 0 2u 0 2.005u {vdd})
 Bref3    iref3   0  I = 500n*(temper+273.15)/300.15*v(en3)/{vdd}
-X3       vdd3  0  iref3  en3  gm3  bq3  rect3  cmp3  vtrip3  fritone_bias
+X3       vdd3  0  iref3  en3  gm3  bq3  rect3  cmp3  vtrip3  valid3  fritone_bias
 Vs_gm    gm3    0  1.0
 Vs_bq    bq3    0  1.0
 Vs_rect  rect3  0  1.0

@@ -11,7 +11,7 @@ Xdrv    en clk iref vdd 0 fritone_drive ten=1u tclk=1
 Vready  ready_s 0  pwl(0 0 20u 0 20.005u {vdd})
 Rready  ready_s ready 1k
 
-Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip valid  fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
 Xbiquad vdd 0 tp tn bpp_core bpn_core ib_bq              fritone_biquad
 Xrect   vdd 0 bpp bpn ready vint vint vint ib_rect       fritone_rect

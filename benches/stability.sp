@@ -13,7 +13,7 @@ Vinn    srcn    0  0.3
 Rp      srcp    inp  50k
 Rn      srcn    inn  50k
 
-Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip valid  fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
 Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
 Xrect   vdd 0 bpp bpn ready vint vint vint ib_rect       fritone_rect

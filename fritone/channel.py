@@ -12,7 +12,7 @@ import subprocess
 
 from fritone.measure import MeasureError
 
-BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
+BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip valid  fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
 Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
 Xrect   vdd 0 bpp bpn ready {ro} {ith} vint ib_rect      fritone_rect

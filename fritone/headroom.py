@@ -60,6 +60,14 @@ TRIODE = {
     "xcmp.xoutn": "output inverter",
     "xrect.xip": "READY inverter",
     "xrect.xin": "READY inverter",
+    "xbias.xvalp": "bias-valid current leg, pulled into triode once the bias is present",
+    "xbias.xlvl1": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl2": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl3": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl4": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl5": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl6": "bias-valid supply stack, fully on in triode",
+    "xbias.xlvl7": "bias-valid supply stack, fully on in triode",
 }
 
 

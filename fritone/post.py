@@ -64,8 +64,13 @@ def power_up(args):
     else:
         print("note: WAKE never rose with the burst present; the figure is the run's length")
         figure("enable_to_valid_us", (time[-1] - args.enable) * 1e6)
-    time, (flag,) = read_wrdata(run_file("quiet.txt"), 1)
-    figure("spurious_flags", len(rising_edges(time, flag, level)) + int(flag[0] > level))
+    spurious = 0
+    for name in ("quiet.txt", "ramp_fast.txt", "ramp_slow.txt"):
+        time, (flag,) = read_wrdata(run_file(name), 1)
+        flags = len(rising_edges(time, flag, level)) + int(flag[0] > level)
+        print(f"note: {flags} flags in {name}")
+        spurious += flags
+    figure("spurious_flags", spurious)
 
 
 def power(args):

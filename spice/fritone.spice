@@ -13,12 +13,12 @@
 * ----------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------
-Xbias    VDD VSS IREF EN ib_gm ib_bq ib_rect ib_cmp vtrip  fritone_bias
+Xbias    VDD VSS IREF EN ib_gm ib_bq ib_rect ib_cmp vtrip valid  fritone_bias
 Xgm      VDD VSS INP INN tp tn ib_gm                       fritone_gm
 Xbiquad  VDD VSS tp tn bpp bpn ib_bq                       fritone_biquad
 Xrect    VDD VSS bpp bpn ready vint vint vint ib_rect      fritone_rect
 Xcmp     VDD VSS vint vtrip cmp ib_cmp                     fritone_cmp
-Xseq     CLK32K EN cmp ready WAKE VDD VSS                  fritone_seq
+Xseq     CLK32K EN valid cmp ready WAKE VDD VSS            fritone_seq
 
 * ----------------------------------------------------------------------
 * Estimated wire loads
@@ -34,6 +34,7 @@ Cw_ib_bq   ib_bq   VSS  4f
 Cw_ib_rect ib_rect VSS  4f
 Cw_ib_cmp  ib_cmp  VSS  4f
 Cw_vtrip   vtrip   VSS  4f
+Cw_valid   valid   VSS  4f
 Cw_tp      tp      VSS  4f
 Cw_tn      tn      VSS  4f
 Cw_bpp     bpp     VSS  4f

@@ -2,7 +2,7 @@
 * fritone_bias.spice  PTAT mirror distribution and comparator reference
 * ----------------------------------------------------------------------
 
-.subckt fritone_bias VDD VSS IREF EN IB_GM IB_BQ IB_RECT IB_CMP VTRIP
+.subckt fritone_bias VDD VSS IREF EN IB_GM IB_BQ IB_RECT IB_CMP VTRIP VALID
 
 * ----------------------------------------------------------------------
 * Enable buffer
@@ -76,6 +76,36 @@ Xrtrip10  trip9   VSS     VSS  sky130_fd_pr__res_high_po_0p35  l=150
 Xctrip    VTRIP   VSS     sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
 * ----------------------------------------------------------------------
+* Bias-valid detector
+* ----------------------------------------------------------------------
+* VALID needs both the mirrored current and the supply. The current leg sets
+* 100 nA from the PMOS master against a 50 nA sink on the NMOS master's gate.
+* The supply leg sets a stack of seven long PMOS, fully on while EN is high,
+* against a 25 nA sink, so it passes only above about 1.3 V. EN low clears
+* both and turns the stack off.
+Xvalp     valid_sense  IREF      VDD  VDD  sky130_fd_pr__pfet_01v8  w=4     l=20   ad=1.16   as=1.16   pd=8.58   ps=8.58
+Xvaln     valid_sense  ngate     VSS  VSS  sky130_fd_pr__nfet_01v8  w=2     l=20   ad=0.58   as=0.58   pd=4.58   ps=4.58
+Xvaloff   valid_sense  enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+Xlvl1     level_sense  enable_b  level1 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl2     level1       enable_b  level2 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl3     level2       enable_b  level3 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl4     level3       enable_b  level4 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl5     level4       enable_b  level5 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl6     level5       enable_b  level6 VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvl7     level6       enable_b  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvln     level_sense  ngate     VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
+Xlvloff   level_sense  enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
+
+* NAND and buffer
+Xvnand1p  valid_b      valid_sense  VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xvnand2p  valid_b      level_sense  VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xvnand1n  valid_b      valid_sense  valid_n  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xvnand2n  valid_n      level_sense  VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xvbufp    VALID        valid_b      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xvbufn    VALID        valid_b      VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* ----------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------
 Xoffp     IREF   enable    VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
@@ -111,5 +141,15 @@ Cw_trip6     trip6     VSS  4f
 Cw_trip7     trip7     VSS  4f
 Cw_trip8     trip8     VSS  4f
 Cw_trip9     trip9     VSS  4f
+Cw_valid_s   valid_sense VSS  4f
+Cw_level_s   level_sense VSS  4f
+Cw_level1     level1    VSS  3f
+Cw_level2     level2    VSS  3f
+Cw_level3     level3    VSS  3f
+Cw_level4     level4    VSS  3f
+Cw_level5     level5    VSS  3f
+Cw_level6     level6    VSS  3f
+Cw_valid_n   valid_n   VSS  3f
+Cw_valid_b   valid_b   VSS  4f
 
 .ends fritone_bias

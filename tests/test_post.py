@@ -78,10 +78,20 @@ def test_reject_without_ready_fails(run):
 def test_power_up_figures(run, capsys):
     write(run, "burst.txt", TIME, step(TIME, 91.1e-6))
     write(run, "quiet.txt", TIME, 1.8 - step(TIME, 1e-6))
+    write(run, "ramp_fast.txt", TIME, step(TIME, 40e-6) - step(TIME, 41e-6) + step(TIME, 80e-6))
+    write(run, "ramp_slow.txt", TIME, np.zeros_like(TIME))
     post.main(["power_up", "--enable", "10.1e-6"])
     result = figures(capsys)
     assert result["enable_to_valid_us"] == pytest.approx(81.0, abs=0.2)
-    assert result["spurious_flags"] == 1
+    assert result["spurious_flags"] == 3
+
+
+def test_power_up_needs_the_ramps(run):
+    write(run, "burst.txt", TIME, step(TIME, 91.1e-6))
+    write(run, "quiet.txt", TIME, np.zeros_like(TIME))
+    write(run, "ramp_fast.txt", TIME, np.zeros_like(TIME))
+    with pytest.raises(SystemExit):
+        post.main(["power_up", "--enable", "10.1e-6"])
 
 
 def test_power_sign_and_scale(run, capsys):
