@@ -82,6 +82,44 @@ def power(args):
         figure("idd_na", drawn * 1e9)
 
 
+# Nodes of each self-biased loop, in the column order of the startup bench
+LOOPS = {"core_p": (0, 1), "core_n": (2, 3), "servo": (4,)}
+LOOP_TOLERANCE = 0.05
+
+
+def stuck_loops(reference, sample, tolerance=LOOP_TOLERANCE):
+    """Loops with any node further than the tolerance from its settled level."""
+    if len(reference) != len(sample):
+        raise MeasureError("the runs hold different node counts")
+    return [name for name, columns in LOOPS.items()
+            if any(abs(sample[column] - reference[column]) > tolerance for column in columns)]
+
+
+def final_levels(name, columns):
+    time, levels = read_wrdata(run_file(name), columns)
+    return [float(level[-1]) for level in levels], time[-1]
+
+
+RAMPS = {"ramp_fast.txt": 1e-6, "ramp_slow.txt": 100e-6}
+AFTER_RAMP = 50e-6
+
+
+def startup(args):
+    columns = sum(len(nodes) for nodes in LOOPS.values())
+    reference, _ = final_levels("settled.txt", columns)
+    count = 0
+    for name, ramp in RAMPS.items():
+        levels, end = final_levels(name, columns)
+        if end < ramp + AFTER_RAMP - 1e-9:
+            raise MeasureError(f"{name} ends {(ramp + AFTER_RAMP - end) * 1e6:.1f} us too early")
+        stuck = stuck_loops(reference, levels)
+        worst = max(abs(level - settled) for level, settled in zip(levels, reference))
+        print(f"note: {name} at {end * 1e6:.0f} us: {', '.join(stuck) or 'no loop'} away, "
+              f"largest node error {worst * 1e3:.1f} mV")
+        count += len(stuck)
+    figure("stuck_loops", count)
+
+
 # ----------------------------------------------------------------------
 # Biquad and linearity
 # ----------------------------------------------------------------------
@@ -106,7 +144,7 @@ def hd2(args):
 
 
 COMMANDS = {"wake": wake, "reject": reject, "power_up": power_up, "power": power,
-            "biquad": biquad, "hd2": hd2}
+            "startup": startup, "biquad": biquad, "hd2": hd2}
 
 
 def main(argv=None):

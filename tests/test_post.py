@@ -130,3 +130,37 @@ def test_hd2_needs_both_copies(run):
     write(run, "hd2.txt", time, copy_current(time, 40.0))
     with pytest.raises(SystemExit):
         post.main(["hd2", "--settle", "40e-6"])
+
+
+# ----------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------
+
+SETTLED = [1.20, 0.95, 1.21, 0.96, 0.80]
+
+
+def levels_file(run, name, stop, levels):
+    time = np.linspace(0, stop, 101)
+    write(run, name, time, *[np.full_like(time, level) for level in levels])
+
+
+def test_startup_counts_each_stuck_loop(run, capsys):
+    levels_file(run, "settled.txt", 151e-6, SETTLED)
+    levels_file(run, "ramp_fast.txt", 51e-6, [0.30, 0.95, 1.21, 0.96, 0.80])
+    levels_file(run, "ramp_slow.txt", 150e-6, [1.20, 0.95, 1.21, 0.96, 0.10])
+    post.main(["startup"])
+    assert figures(capsys)["stuck_loops"] == 2
+
+
+def test_startup_tolerance_both_signs():
+    assert post.stuck_loops(SETTLED, [1.24, 0.91, 1.21, 0.96, 0.80]) == []
+    assert post.stuck_loops(SETTLED, [1.20, 0.95, 1.27, 0.96, 0.80]) == ["core_n"]
+    assert post.stuck_loops(SETTLED, [1.20, 0.95, 1.21, 0.96, 0.74]) == ["servo"]
+
+
+def test_startup_short_run_fails(run):
+    levels_file(run, "settled.txt", 151e-6, SETTLED)
+    levels_file(run, "ramp_fast.txt", 40e-6, SETTLED)
+    levels_file(run, "ramp_slow.txt", 150e-6, SETTLED)
+    with pytest.raises(SystemExit):
+        post.main(["startup"])
