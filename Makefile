@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update bench demo test check clean
+.PHONY: all build gmid seq seq-update bench demo crossings test check clean
 
 all: build
 
@@ -48,6 +48,15 @@ bench: build
 demo: build
 	signoff sim $(CONFIG) wake_5mv --corner tt
 	$(PYTHON) scripts/plot_wake.py build/signoff/fritone.sim.wake_5mv/spec/wake_5mv/tt/demo.txt doc/wake_5mv.png
+
+# Block benches and key rows at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+
+crossings: build
+	signoff sim signoff/crossings/fritone_crossings.toml bias_block gm_block cmp_block rect_block \
+		headroom biquad_ac threshold --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim signoff/crossings/fritone_crossings.toml biquad_block --schematic \
+		--corner $(CROSSINGS) --out build/signoff/crossings_core
 
 # ----------------------------------------------------------------------
 # Checks
