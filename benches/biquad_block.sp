@@ -16,8 +16,8 @@ VDD   vdd 0   {vdd}
 V_on  on  0   dc 1 pwl(0 0 10n 1)
 B_ib  ibm 0   i = 100n*(temper + 273.15)/300.15*v(on)
 V_ib  ib  ibm 0
-B_tp  0   tp  i = 0.75u*(temper + 273.15)/300.15*v(on)
-B_tn  0   tn  i = 0.75u*(temper + 273.15)/300.15*v(on)
+B_tp  0   tp  i = 1.89u*(temper + 273.15)/300.15*v(on)
+B_tn  0   tn  i = 1.89u*(temper + 273.15)/300.15*v(on)
 I_tp  0   tp  dc 0 ac 0.5
 I_tn  0   tn  dc 0 ac 0.5 180
 
@@ -65,19 +65,24 @@ let gm2  = 0
 let gds2 = 0
 let i2   = 0
 let cx   = cgd1
-foreach unit m.x1.xm2p1.msky130_fd_pr__nfet_01v8 m.x1.xm2p2.msky130_fd_pr__nfet_01v8 m.x1.xm2p3.msky130_fd_pr__nfet_01v8 m.x1.xm2p4.msky130_fd_pr__nfet_01v8
+foreach unit m.x1.xm2p1.msky130_fd_pr__nfet_01v8 m.x1.xm2p2.msky130_fd_pr__nfet_01v8
   let gm2  = gm2 + @{$unit}[gm]
   let gds2 = gds2 + @{$unit}[gds]
   let i2   = i2 + @{$unit}[id]
   let cx   = cx - @{$unit}[cgs] - @{$unit}[cgb] + @{$unit}[cbd]
 end
-let cx   = cx - @m.x1.xm2cp.msky130_fd_pr__nfet_01v8[cgs] - @m.x1.xm2cp.msky130_fd_pr__nfet_01v8[cgb]
-let gdsc = @m.x1.xm2cp.msky130_fd_pr__nfet_01v8[gds]
-let k    = @m.x1.xm2cp.msky130_fd_pr__nfet_01v8[id]/i2
+let gdsc  = 0
+let icopy = 0
+foreach unit m.x1.xm2cp1.msky130_fd_pr__nfet_01v8 m.x1.xm2cp2.msky130_fd_pr__nfet_01v8
+  let cx    = cx - @{$unit}[cgs] - @{$unit}[cgb]
+  let gdsc  = gdsc + @{$unit}[gds]
+  let icopy = icopy + @{$unit}[id]
+end
+let k    = icopy/i2
 * M3 is a diode, so its gds adds to gm3
 let gm3  = 0
 let i3   = 0
-foreach unit m.x1.xm3p1.msky130_fd_pr__nfet_01v8 m.x1.xm3p2.msky130_fd_pr__nfet_01v8 m.x1.xm3p3.msky130_fd_pr__nfet_01v8 m.x1.xm3p4.msky130_fd_pr__nfet_01v8
+foreach unit m.x1.xm3p1.msky130_fd_pr__nfet_01v8_lvt m.x1.xm3p2.msky130_fd_pr__nfet_01v8_lvt m.x1.xm3p3.msky130_fd_pr__nfet_01v8_lvt m.x1.xm3p4.msky130_fd_pr__nfet_01v8_lvt
   let gm3 = gm3 + @{$unit}[gm] + @{$unit}[gds]
   let i3  = i3 + @{$unit}[id]
 end
@@ -115,7 +120,7 @@ echo "k = $&k"
 echo "i1_ua = $&i1_ua"
 echo "i2_na = $&i2_na"
 let ip2 = abs(@m.x1.xp2p1.msky130_fd_pr__pfet_01v8[id])*2e9
-let isu = @m.x1.xsup.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
+let isu = @m.x1.xsup.msky130_fd_pr__nfet_01v8_lvt[id]*1e9
 echo "i2_pmos_na = $&ip2"
 echo "i_helper_na = $&isu"
 echo "i3_ua = $&i3_ua"
@@ -133,7 +138,7 @@ echo "f0_closed_khz = $&f0_closed"
 
 let least = 10
 set worst = none
-foreach dev m.x1.xm1p.msky130_fd_pr__nfet_01v8 m.x1.xm1n.msky130_fd_pr__nfet_01v8 m.x1.xm2cp.msky130_fd_pr__nfet_01v8 m.x1.xm2cn.msky130_fd_pr__nfet_01v8 m.x1.xm2p1.msky130_fd_pr__nfet_01v8 m.x1.xm3p1.msky130_fd_pr__nfet_01v8
+foreach dev m.x1.xm1p.msky130_fd_pr__nfet_01v8 m.x1.xm1n.msky130_fd_pr__nfet_01v8 m.x1.xm2cp1.msky130_fd_pr__nfet_01v8 m.x1.xm2cp2.msky130_fd_pr__nfet_01v8 m.x1.xm2cn1.msky130_fd_pr__nfet_01v8 m.x1.xm2cn2.msky130_fd_pr__nfet_01v8 m.x1.xm2p1.msky130_fd_pr__nfet_01v8 m.x1.xm3p1.msky130_fd_pr__nfet_01v8_lvt
   let margin = @{$dev}[vds] - @{$dev}[vdsat]
   echo "headroom $dev $&margin"
   if margin < least

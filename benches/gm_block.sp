@@ -16,21 +16,21 @@ Rsp      srcp   inp  50k
 Rsn      srcn   inn  50k
 
 * biquad T nodes held as ammeters
-Vtp      tp     0  0.45
-Vtn      tn     0  0.45
+Vtp      tp     0  0.6
+Vtn      tn     0  0.6
 
 X1       vdd  0  inp  inn  tp  tn  ib  fritone_gm
 
 * copies with T at the ends of its range, for headroom
 VDD2     vdd2   0  {vdd}
 Bib2     ib2    0  I = 100n*(temper+273.15)/300.15
-Vtp2     tp2    0  0.4
-Vtn2     tn2    0  0.4
+Vtp2     tp2    0  0.5
+Vtn2     tn2    0  0.5
 X2       vdd2  0  inp  inn  tp2  tn2  ib2  fritone_gm
 VDD3     vdd3   0  {vdd}
 Bib3     ib3    0  I = 100n*(temper+273.15)/300.15
-Vtp3     tp3    0  0.5
-Vtn3     tn3    0  0.5
+Vtp3     tp3    0  0.65
+Vtn3     tn3    0  0.65
 X3       vdd3  0  inp  inn  tp3  tn3  ib3  fritone_gm
 
 .control
@@ -48,45 +48,12 @@ echo "pair_gm_over_id = $&gmpair"
 
 * headroom with T at both ends of its range
 let hmin = 10
-let h = abs(@m.x2.xtailp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xtailp1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x2.xtailp1 = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x2.xtailn1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xtailn1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x2.xtailn1 = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xinp.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x2.xinp = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x2.xinn.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x2.xinn = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x3.xtailp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xtailp1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x3.xtailp1 = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x3.xtailn1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xtailn1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x3.xtailn1 = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xinp.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x3.xinp = $&h"
-if h < hmin
-  let hmin = h
-end
-let h = abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x3.xinn.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom x3.xinn = $&h"
-if h < hmin
-  let hmin = h
+foreach dev m.x2.xtailp.msky130_fd_pr__pfet_01v8 m.x2.xtailn.msky130_fd_pr__pfet_01v8 m.x2.xinp.msky130_fd_pr__pfet_01v8 m.x2.xinn.msky130_fd_pr__pfet_01v8 m.x3.xtailp.msky130_fd_pr__pfet_01v8 m.x3.xtailn.msky130_fd_pr__pfet_01v8 m.x3.xinp.msky130_fd_pr__pfet_01v8 m.x3.xinn.msky130_fd_pr__pfet_01v8
+  let h = abs(@{$dev}[vds]) - abs(@{$dev}[vdsat])
+  echo "headroom $dev = $&h"
+  if h < hmin
+    let hmin = h
+  end
 end
 echo "headroom_min_v = $&hmin"
 
