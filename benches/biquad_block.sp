@@ -30,6 +30,10 @@ X1    vdd 0 tp tn bpp bpn ib fritone_biquad
 V_bpp bpp 0   1.1
 V_bpn bpn 0   1.1
 
+* copy difference as a voltage, 1 V per A, for .noise only
+H_p   dp  0   V_bpp 1
+H_n   dn  dp  V_bpn -1
+
 .control
 op
 
@@ -174,6 +178,22 @@ let q      = f0/(f_high - f_low)
 echo "f0_khz = $&f0_khz"
 echo "q = $&q"
 echo "gain_peak = $&gain_peak"
+
+* ----------------------------------------------------------------------
+* Noise at the copy difference, an estimate
+* ----------------------------------------------------------------------
+
+* The Gm and bias stand-ins are noiseless, so this is the core's own noise.
+noise v(dn) I_tp dec 20 5k 50meg
+let noise_total_na = onoise_total*1e9
+echo "noise_d_na_rms = $&noise_total_na"
+
+* the spectrum plot of the only noise run; point 40 is 500 kHz
+setplot noise1
+let noise_pa = onoise_spectrum[40]*1e12
+let noise_f  = frequency[40]
+echo "noise_d_pa_rthz = $&noise_pa"
+echo "noise_frequency = $&noise_f"
 
 * ----------------------------------------------------------------------
 * Start-up

@@ -16,21 +16,21 @@ Rsp      srcp   inp  50k
 Rsn      srcn   inn  50k
 
 * biquad T nodes held as ammeters
-Vtp      tp     0  0.6
-Vtn      tn     0  0.6
+Vtp      tp     0  0.52
+Vtn      tn     0  0.52
 
 X1       vdd  0  inp  inn  tp  tn  ib  fritone_gm
 
 * copies with T at the ends of its range, for headroom
 VDD2     vdd2   0  {vdd}
 Bib2     ib2    0  I = 100n*(temper+273.15)/300.15
-Vtp2     tp2    0  0.5
-Vtn2     tn2    0  0.5
+Vtp2     tp2    0  0.45
+Vtn2     tn2    0  0.45
 X2       vdd2  0  inp  inn  tp2  tn2  ib2  fritone_gm
 VDD3     vdd3   0  {vdd}
 Bib3     ib3    0  I = 100n*(temper+273.15)/300.15
-Vtp3     tp3    0  0.65
-Vtn3     tn3    0  0.65
+Vtp3     tp3    0  0.6
+Vtn3     tn3    0  0.6
 X3       vdd3  0  inp  inn  tp3  tn3  ib3  fritone_gm
 
 .control

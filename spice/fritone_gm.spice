@@ -18,12 +18,13 @@ Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=38  ad
 * ----------------------------------------------------------------------
 * Input pair and degeneration
 * ----------------------------------------------------------------------
-* Regular Vt: T sits near 0.6 V, above the source of an lvt pair at ff with 1.62 V.
+* Regular Vt: an lvt pair would leave little over Vdsat at ff with 1.62 V.
 * INN drives TP so that TP rises with INP - INN.
 Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
 Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
 
-* The per-side Gm is gm/(2 + gm R), so a few kOhm is all that 18 uS leaves room for.
+* The per-side Gm is gm/(2 + gm R), so the 1.8 kOhm of the shortest resistor
+* is all that 18 uS leaves room for.
 Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.5
 
 * ----------------------------------------------------------------------
