@@ -30,7 +30,7 @@ Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.5
 * ----------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------
-Cw_src_p  src_p  VSS  4f
-Cw_src_n  src_n  VSS  4f
+Cw_src_p  src_p  VSS  5f
+Cw_src_n  src_n  VSS  5f
 
 .ends fritone_gm
