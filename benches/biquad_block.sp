@@ -83,6 +83,8 @@ foreach unit m.x1.xm2cp1.msky130_fd_pr__nfet_01v8 m.x1.xm2cp2.msky130_fd_pr__nfe
   let icopy = icopy + @{$unit}[id]
 end
 let k    = icopy/i2
+* the start-up helper's gate and source junction bridge n and m too
+let cx   = cx - @m.x1.xsup.msky130_fd_pr__nfet_01v8_lvt[cgs] + @m.x1.xsup.msky130_fd_pr__nfet_01v8_lvt[cbs]
 * M3 is a diode, so its gds adds to gm3
 let gm3  = 0
 let i3   = 0
