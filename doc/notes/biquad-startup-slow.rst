@@ -20,7 +20,8 @@ PMOS helper w = 8, l = 1                                           21.9 us
 M3 as nfet_01v8_lvt, PMOS helper w = 4, l = 2                      18.1 us
 M3 lvt, NMOS lvt helper with its body at m                         11.4 us
 as above, feed at l = 1.5 in 46 fingers                            16.5 us
-as above, feed at l = 1 in 26 fingers, I2 of 28.6 nA (final)       11.8 us
+as above, feed at l = 1 in 26 fingers, I2 of 28.6 nA               11.8 us
+M3 lvt 2 x 4, feed 30 fingers at l = 1, I2 of 25 nA (final)        13.8 us
 =================================================================  ==========
 
 A wider PMOS helper cannot help much, because VDD - Vn at the operating point is only 0.21 V at ss_cold and the
@@ -28,4 +29,4 @@ helper's Vsg can never exceed it. The lvt M3 lowers T and n by about 0.1 V. The 
 diode from m to n placed in the M2 well, so its body is at m. While the feed holds m above n its body junction is
 forward-biased, which lowers its threshold, and it brings n to within 0.1 V of the operating point in about 2 us.
 In operation m is 0.44 V below n, the device sits at Vgs = 0 and leaks 0.008 nA at ff_hot. The final core starts
-in 8.2 us at tt, 11.8 us at ss_cold and 6.4 us at ff_hot, of which about 4 us is the IB line slewing from VDD.
+in 8.7 us at tt, 13.8 us at ss_cold and 6.8 us at ff_hot, of which about 4 us is the IB line slewing from VDD.
