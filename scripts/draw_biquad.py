@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# draw_biquad.py  layout of the fritone_biquad core
+# ----------------------------------------------------------------------
+import argparse
+import math
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------
+# Device table
+# ----------------------------------------------------------------------
+
+# Sizes in um. Counts are per half except the IB diode, which is shared.
+# Fingers are drawn as separate islands that LVS merges in parallel.
+#           kind        W      L     count  fingers
+DEVICES = {
+    "PB":  ("pfet",     2.0,   4.0,  3,     1),      # IB diode units
+    "P2":  ("pfet",     2.0,   4.0,  1,     1),      # I2 source
+    "PF":  ("pfet",    18.0,   1.0,  1,     9),      # feed of m
+    "SU":  ("pfet_lvt", 4.0,   2.0,  1,     1),      # start-up helper
+    "M1":  ("nfet",     8.0,   4.0,  1,     1),      # follower
+    "M3":  ("nfet",     4.0,   1.0,  4,     1),      # loop resistor, even count
+    "M2":  ("nfet",     2.0,   2.0,  4,     1),      # M2 and its copy each, 2a units
+}
+
+#          w      l
+MIMS = {
+    "C1":  (28.5,  28.5),
+    "C2":  (28.5,  28.5),
+}
+
+# ----------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------
+
+LAYER = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3_label": (70, 5),
+}
+
+GRID = 0.005
+END = 0.29          # diffusion beyond the gate, holds one contact column
+COLUMN = 0.145      # contact column centre from the gate edge
+HEAD = 0.40         # gate contact centre above the diffusion
+TAP = 0.41          # tap strip height
+TAP_GAP = 0.45      # tap strip to device diffusion
+PITCH = 0.5         # metal2 bus pitch
+UNIT_GAP = 0.30
+LVT_GAP = 1.0
+WELL_GAP = 3.0      # diffusion to diffusion across the nwell between two p-wells
+HOLE_MARGIN = 0.4   # p-well edge beyond its tap strip
+DNW_MARGIN = 1.5    # deep n-well beyond the p-wells (nwell.6 asks 1.03)
+TRUNK = 0.5
+TRUNK_PITCH = 0.9
+CAP_CLEAR = 1.6     # capm to the nearest unrelated metal3 (capm.11 asks 1.34)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Cell:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        number, texttype = LAYER["met3_label"]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of size at pitch as fit in [low, high]."""
+    count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
+    middle = (low + high) / 2
+    return [middle + (i - (count - 1) / 2) * pitch for i in range(count)]
+
+
+# ----------------------------------------------------------------------
+# Device drawing
+# ----------------------------------------------------------------------
+
+class Row:
+    """Units side by side over a tap strip, metal2 buses below and above.
+
+    Sources and drains run down on metal1 to the buses below, gates run up
+    to the buses above, so no two stubs of one unit cross.
+    """
+
+    def __init__(self, lay, groups, sd_nets, gate_nets, y0, tap=None, x_centre=0.0):
+        self.lay = lay
+        self.stubs = []
+        self.bus_y = {}
+        for i, net in enumerate(sd_nets):
+            self.bus_y[("sd", net)] = y0 + 0.3 + i * PITCH
+        tap_bottom = y0 + 0.3 + len(sd_nets) * PITCH + 0.2
+        self.tap_y = (tap_bottom, tap_bottom + TAP)
+        self.diff_y = tap_bottom + TAP + TAP_GAP
+
+        # unit positions
+        x = 0.0
+        placed = []
+        for group in groups:
+            x += group.get("gap", 0.0)
+            first = x
+            for unit in group["units"]:
+                x += unit.get("gap", 0.0)
+                placed.append((x + END, unit))
+                x += unit["l"] + 2 * END + UNIT_GAP
+            group["span"] = (first, x - UNIT_GAP)
+        width = x - UNIT_GAP
+        shift = x_centre - width / 2
+
+        top = self.diff_y
+        self.diffs = []
+        for gate_x, unit in placed:
+            top = max(top, self.unit(gate_x + shift, unit))
+        self.groups = groups
+        for group in groups:
+            low, high = group["span"]
+            group["span"] = (low + shift, high + shift)
+            if group.get("tap"):
+                self.tap(low + shift - 0.6, high + shift + 0.6, group["tap"])
+        if tap:
+            self.tap(shift - 0.6, shift + width + 0.6, tap)
+        for i, net in enumerate(gate_nets):
+            self.bus_y[("gate", net)] = top + 0.6 + i * PITCH
+        self.top = top + 0.6 + len(gate_nets) * PITCH
+        self.x_range = (shift - 0.6, shift + width + 0.6)
+
+        for direction, net, x, y in self.stubs:
+            bus = self.bus_y[(direction, net)]
+            self.lay.stub(x, y, bus, net)
+
+    def unit(self, x, unit):
+        lay = self.lay.cell
+        w, l = unit["w"], unit["l"]
+        y = self.diff_y
+        lay.rect("diff", x - END, y, x + l + END, y + w)
+        self.diffs.append((x - END, y, x + l + END, y + w, unit["kind"]))
+
+        # gate with its contact head
+        head = y + w + HEAD
+        centre = x + l / 2
+        lay.rect("poly", x, y - 0.13, x + l, head + 0.165)
+        if l < 0.33:
+            lay.rect("poly", centre - 0.165, head - 0.165, centre + 0.165, head + 0.165)
+        lay.square("licon", centre, head, 0.17)
+        lay.square("npc", centre, head, 0.37)
+        lay.rect("li", centre - 0.085, head - 0.175, centre + 0.085, head + 0.175)
+        lay.square("mcon", centre, head, 0.17)
+        self.stubs.append(("gate", unit["g"], centre, head - 0.145))
+
+        # source and drain columns
+        for column, net in ((x - COLUMN, unit["s"]), (x + l + COLUMN, unit["d"])):
+            cuts = spread(y + 0.06, y + w - 0.06, 0.17, 0.34)
+            for cy in cuts:
+                lay.square("licon", column, cy, 0.17)
+            low, high = cuts[0] - 0.165, cuts[-1] + 0.165
+            lay.rect("li", column - 0.085, low, column + 0.085, high)
+            vias = spread(low + 0.08, high - 0.08, 0.17, 0.36)
+            for cy in vias:
+                lay.square("mcon", column, cy, 0.17)
+            self.stubs.append(("sd", net, column, vias[-1] + 0.145))
+        return head + 0.165
+
+    def tap(self, x0, x1, spec):
+        kind, net = spec
+        lay = self.lay.cell
+        y0, y1 = self.tap_y
+        middle = (y0 + y1) / 2
+        lay.rect("tap", x0, y0, x1, y1)
+        lay.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        for cx in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
+            lay.square("licon", cx, middle, 0.17)
+        lay.rect("li", x0 + 0.04, middle - 0.085, x1 - 0.04, middle + 0.085)
+        for end in (x0 + 0.3, x1 - 0.3):
+            lay.square("mcon", end, middle, 0.17)
+            self.stubs.append(("sd", net, end, middle + 0.145))
+
+    def implants(self, layer, margin=0.125):
+        x0 = min(d[0] for d in self.diffs) - margin
+        x1 = max(d[2] for d in self.diffs) + margin
+        y0 = min(d[1] for d in self.diffs) - margin
+        y1 = max(d[3] for d in self.diffs) + margin
+        self.lay.cell.rect(layer, x0, y0, x1, y1)
+        return x0, y0, x1, y1
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = Cell(name)
+        self.buses = []       # (net, y, x0, x1)
+        self.trunk_hits = []  # (net, y, layer) where a trunk must reach
+
+    def stub(self, x, y_end, y_bus, net):
+        """Metal1 from the end of a contact's cover to a metal2 bus, with its via."""
+        if y_bus > y_end:
+            self.cell.rect("met1", x - 0.13, y_end, x + 0.13, y_bus + 0.16)
+        else:
+            self.cell.rect("met1", x - 0.13, y_bus - 0.16, x + 0.13, y_end)
+        self.cell.square("via1", x, y_bus, 0.15)
+        self.buses.append((net, y_bus, x - 0.2, x + 0.2))
+
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+def unit(key, s, g, d, gap=0.0):
+    kind, w, l, _, fingers = DEVICES[key]
+    return [{"kind": kind, "w": w / fingers, "l": l, "s": s, "g": g, "d": d,
+             "gap": gap if i == 0 else 0.0} for i in range(fingers)]
+
+
+def count(key):
+    return DEVICES[key][3]
+
+
+def draw(fault=None):
+    lay = Layout("fritone_biquad")
+    cell = lay.cell
+
+    # row C: followers and the M3 common-centroid row, in the substrate
+    m3 = []
+    for i in range(count("M3") // 2):
+        for half in "PNNP":
+            m3 += unit("M3", "VSS", f"T{half}", f"T{half}")
+    dummy = unit("M3", "VSS", "VSS", "VSS")
+    row_c = Row(lay, [{"units": unit("M1", "TP", "NP", "MP")},
+                      {"units": dummy + m3 + dummy, "gap": 1.0},
+                      {"units": unit("M1", "TN", "NN", "MN"), "gap": 1.0}],
+                ["VSS", "TP", "TN", "MP", "MN"], ["NP", "NN", "TP", "TN", "VSS"], 0.0,
+                tap=("p", "VSS"))
+    row_c.implants("nsdm")
+
+    # row B: M2 and copies in four isolated p-wells, diagonal per half
+    def well(half):
+        units = []
+        a = count("M2") // 2
+        for kind in ("ABBA" * a)[:2 * a]:
+            drain = f"N{half}" if kind == "A" else f"BP{half}"
+            units += unit("M2", f"M{half}", f"N{half}", drain)
+        return units
+
+    sd_b = ["VDD", "NP", "NN", "MP", "MN", "BPP", "BPN"]
+    gate_b = ["NP", "NN"]
+    holes = []
+
+    def well_row(y0, left, right):
+        row = Row(lay, [{"units": well(left), "tap": ("p", f"M{left}")},
+                        {"units": well(right), "tap": ("p", f"M{right}"), "gap": WELL_GAP}],
+                  sd_b, gate_b, y0)
+        row.implants("nsdm")
+        for group in row.groups:
+            x0, x1 = group["span"]
+            top = max(d[3] for d in row.diffs)
+            holes.append((x0 - 0.6 - HOLE_MARGIN, row.tap_y[0] - HOLE_MARGIN,
+                          x1 + 0.6 + HOLE_MARGIN, top + 0.6))
+        return row
+
+    bottom = well_row(row_c.top + 2.0, "N", "P")
+    top = well_row(bottom.top + 0.5, "P", "N")
+
+    hx0 = min(h[0] for h in holes)
+    hy0 = min(h[1] for h in holes)
+    hx1 = max(h[2] for h in holes)
+    hy1 = max(h[3] for h in holes)
+    dnw = (hx0 - DNW_MARGIN, hy0 - DNW_MARGIN, hx1 + DNW_MARGIN, hy1 + DNW_MARGIN)
+    cell.rect("dnwell", *dnw)
+    outer = (dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4)
+    left_x1 = holes[0][0]
+    mid_x0, mid_x1 = holes[0][2], holes[1][0]
+    mid_y0, mid_y1 = holes[0][3], holes[2][1]
+    cell.rect("nwell", outer[0], outer[1], hx0, outer[3])
+    cell.rect("nwell", hx1, outer[1], outer[2], outer[3])
+    cell.rect("nwell", outer[0], outer[1], outer[2], hy0)
+    cell.rect("nwell", outer[0], hy1, outer[2], outer[3])
+    cell.rect("nwell", mid_x0, outer[1], mid_x1, outer[3])
+    cell.rect("nwell", outer[0], mid_y0, outer[2], mid_y1)
+
+    # ring taps, tied to VDD
+    def ring_tap(y, bus_y):
+        x0, x1 = outer[0] + 0.6, outer[2] - 0.6
+        cell.rect("tap", x0, y, x1, y + TAP)
+        cell.rect("nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP + 0.125)
+        middle = y + TAP / 2
+        for cx in spread(x0 + 0.12, x1 - 0.12, 0.17, 0.34):
+            cell.square("licon", cx, middle, 0.17)
+        cell.rect("li", x0 + 0.04, middle - 0.085, x1 - 0.04, middle + 0.085)
+        for end in (x0 + 0.3, x1 - 0.3):
+            cell.square("mcon", end, middle, 0.17)
+            lay.stub(end, middle - 0.145 if bus_y > middle else middle + 0.145, bus_y, "VDD")
+
+    ring_tap(hy0 - DNW_MARGIN + 0.4, bottom.bus_y[("sd", "VDD")])
+
+    # row A: PMOS mirrors and start-up helpers in one n-well at VDD
+    y_a = max(outer[3] + 0.5, dnw[3] + 4.6 - 0.3 - 6 * PITCH - 0.2 + 0.4)
+    pmos = (unit("SU", "MP", "NP", "NP")
+            + unit("PF", "VDD", "IB", "MP", gap=LVT_GAP)
+            + sum((unit("P2", "VDD", "IB", "NP") for _ in range(count("P2"))), [])
+            + sum((unit("PB", "VDD", "IB", "IB") for _ in range(count("PB"))), [])
+            + sum((unit("P2", "VDD", "IB", "NN") for _ in range(count("P2"))), [])
+            + unit("PF", "VDD", "IB", "MN")
+            + unit("SU", "MN", "NN", "NN", gap=LVT_GAP))
+    row_a = Row(lay, [{"units": pmos}], ["VDD", "IB", "NP", "NN", "MP", "MN"],
+                ["IB", "NP", "NN"], y_a, tap=("n", "VDD"))
+    px0, py0, px1, py1 = row_a.implants("psdm")
+    cell.rect("nwell", row_a.x_range[0] - 0.4, row_a.tap_y[0] - 0.4,
+              row_a.x_range[1] + 0.4, py1 + 0.6)
+    for x0, y0, x1, y1, kind in row_a.diffs:
+        if kind == "pfet_lvt":
+            cell.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    ring_tap(hy1 + DNW_MARGIN - 0.4 - TAP, row_a.bus_y[("sd", "VDD")])
+
+    # ------------------------------------------------------------------
+    # Channels, trunks and capacitors
+    # ------------------------------------------------------------------
+    rows = [row_a, top, bottom, row_c]
+    x_low = min(min(r.x_range[0] for r in rows), outer[0]) - 1.0
+    x_high = max(max(r.x_range[1] for r in rows), outer[2]) + 1.0
+    y_low = -0.5
+    y_high = row_a.top + 0.5
+
+    left_nets = ["IB", "BPP", "TP", "MP", "NP"]
+    right_nets = ["VDD", "BPN", "TN", "MN", "NN"]
+    trunk_x = {}
+    for i, net in enumerate(left_nets):
+        trunk_x[net] = [x_low - TRUNK / 2 - i * TRUNK_PITCH]
+    for i, net in enumerate(right_nets):
+        trunk_x[net] = [x_high + TRUNK / 2 + i * TRUNK_PITCH]
+    left_edge = trunk_x[left_nets[-1]][0] - TRUNK / 2
+    right_edge = trunk_x[right_nets[-1]][0] + TRUNK / 2
+
+    # capacitors: C1 above C2, half p on the left, half n on the right
+    (c1w, c1l), (c2w, c2l) = MIMS["C1"], MIMS["C2"]
+    centre_y = (y_low + y_high) / 2
+    cap_w = max(c1w, c2w)
+    straps = []
+    plates = []
+    for side, half in ((-1, "P"), (1, "N")):
+        inner = left_edge - CAP_CLEAR if side < 0 else right_edge + CAP_CLEAR
+        caps = [(f"N{half}", c1w, c1l, centre_y + 0.42, centre_y + 0.42 + c1l),
+                (f"M{half}", c2w, c2l, centre_y - 0.42 - c2l, centre_y - 0.42)]
+        for net, w, l, y0, y1 in caps:
+            x0, x1 = sorted((inner, inner + side * w))
+            cell.rect("capm", x0, y0, x1, y1)
+            via_x = inner + side * 0.29
+            for vy in spread(y0 + 0.5, y1 - 0.5, 0.2, 0.6):
+                cell.square("via3", via_x, vy, 0.2)
+            cell.rect("met4", via_x - 0.2, y0 + 0.3, via_x + 0.2, y1 - 0.3)
+            strap_y = (y0 + y1) / 2
+            cell.rect("met4", via_x, strap_y - 0.5, trunk_x[net][0] - side * 0.3, strap_y + 0.5)
+            cell.square("via3", trunk_x[net][0], strap_y, 0.2)
+            straps.append((net, strap_y))
+        plate_y0 = caps[1][3] - 0.14
+        plate_y1 = caps[0][4] + 0.14
+        plate_inner = inner - side * (0.14 + 1.0)
+        plate_outer = inner + side * (cap_w + 0.14)
+        cell.rect("met3", plate_inner, plate_y0, plate_outer, plate_y1)
+        plates.append((plate_inner + side * 0.35, min(plate_y0, y_low), plate_y1))
+        cell.rect("met3", plate_inner, min(plate_y0, y_low), plate_inner + side * 0.7, plate_y1)
+
+    # buses, extended to their trunks and down to the plates for VSS
+    spans = {}
+    for net, y, x0, x1 in lay.buses:
+        key = (net, round(y, 3))
+        old = spans.get(key, (x0, x1))
+        spans[key] = (min(old[0], x0), max(old[1], x1))
+    hits = {net: [y for _, y in straps if _ == net] for net in trunk_x}
+    for (net, y), (x0, x1) in spans.items():
+        ends = [p[0] for p in plates] if net == "VSS" else trunk_x[net]
+        x0 = min([x0] + ends) - 0.2
+        x1 = max([x1] + ends) + 0.2
+        cell.rect("met2", x0, y - 0.16, x1, y + 0.16)
+        for x in ends:
+            cell.square("via2", x, y, 0.2)
+        if net != "VSS":
+            hits[net].append(y)
+
+    ports = {"IB", "BPP", "TP", "BPN", "TN", "VDD"}
+    for net, (x,) in trunk_x.items():
+        ys = hits[net] + ([y_low] if net in ports else [])
+        cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
+        if net in ports:
+            cell.label(net, x, y_low)
+    cell.label("VSS", plates[0][0], y_low)
+    return cell.cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build/gds/fritone_biquad.gds"))
+    args = parser.parse_args()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(draw())
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    x0y0, x1y1 = library.cells[0].bounding_box()
+    print(f"{args.out}: {x1y1[0] - x0y0[0]:.2f} x {x1y1[1] - x0y0[1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
