@@ -9,14 +9,14 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update bench demo test check clean
+.PHONY: all build gmid seq seq-update gds layout-png bench demo test check clean
 
 all: build
 
 # ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
-build: gmid seq
+build: gmid seq gds
 
 gmid: build/gmid/nfet_01v8_tt.csv
 
@@ -38,6 +38,16 @@ build/seq/fritone_seq.spice: build/seq/fritone_seq.json scripts/seq2spice.py
 # The committed netlist must equal the built one; signoff's rebuilt check compares them.
 seq-update: build/seq/fritone_seq.spice
 	cp $< spice/fritone_seq.spice
+
+gds: build/gds/fritone_biquad.gds
+
+build/gds/fritone_biquad.gds: scripts/draw_biquad.py
+	$(PYTHON) scripts/draw_biquad.py --out $@
+
+layout-png: doc/fritone_biquad_layout.png
+
+doc/fritone_biquad_layout.png: build/gds/fritone_biquad.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------
 # Benches
