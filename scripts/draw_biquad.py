@@ -310,6 +310,7 @@ def draw(fault=None):
             lay.stub(end, middle - 0.145 if bus_y > middle else middle + 0.145, bus_y, "VDD")
 
     ring_tap(hy0 - DNW_MARGIN + 0.4, bottom.bus_y[("sd", "VDD")])
+    ring_tap(hy1 + DNW_MARGIN - 0.4 - TAP, top.bus_y[("sd", "VDD")])
 
     # row A: PMOS mirrors and start-up helpers in one n-well at VDD
     y_a = max(outer[3] + 0.5, dnw[3] + 4.6 - 0.3 - 6 * PITCH - 0.2 + 0.4)
@@ -328,7 +329,6 @@ def draw(fault=None):
     for x0, y0, x1, y1, kind in row_a.diffs:
         if kind == "pfet_lvt":
             cell.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-    ring_tap(hy1 + DNW_MARGIN - 0.4 - TAP, row_a.bus_y[("sd", "VDD")])
 
     # ------------------------------------------------------------------
     # Channels, trunks and capacitors
