@@ -260,7 +260,7 @@ def draw(fault=None):
             units += unit("M2", f"M{half}", f"N{half}", drain)
         return units
 
-    sd_b = ["VDD", "NP", "NN", "MP", "MN", "BPP", "BPN"]
+    sd_b = ["NP", "NN", "VDD", "BPP", "BPN", "MP", "MN"]
     gate_b = ["NP", "NN"]
     holes = []
 
@@ -321,7 +321,7 @@ def draw(fault=None):
             + sum((unit("P2", "VDD", "IB", "NN") for _ in range(count("P2"))), [])
             + unit("PF", "VDD", "IB", "MN")
             + unit("SU", "MN", "NN", "NN", gap=LVT_GAP))
-    row_a = Row(lay, [{"units": pmos}], ["VDD", "IB", "NP", "NN", "MP", "MN"],
+    row_a = Row(lay, [{"units": pmos}], ["NP", "NN", "VDD", "IB", "MP", "MN"],
                 ["IB", "NP", "NN"], y_a, tap=("n", "VDD"))
     px0, py0, px1, py1 = row_a.implants("psdm")
     cell.rect("nwell", row_a.x_range[0] - 0.4, row_a.tap_y[0] - 0.4,
@@ -339,8 +339,8 @@ def draw(fault=None):
     y_low = -0.5
     y_high = row_a.top + 0.5
 
-    left_nets = ["IB", "BPP", "TP", "MP", "NP"]
-    right_nets = ["VDD", "BPN", "TN", "MN", "NN"]
+    left_nets = ["MP", "BPP", "TP", "IB", "NP"]
+    right_nets = ["MN", "BPN", "TN", "VDD", "NN"]
     trunk_x = {}
     for i, net in enumerate(left_nets):
         trunk_x[net] = [x_low - TRUNK / 2 - i * TRUNK_PITCH]
