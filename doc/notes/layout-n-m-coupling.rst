@@ -10,5 +10,4 @@ and the n and m buses of the well rows and of the PMOS row were one track
 apart. The trunk of n now sits next to the capacitors and that of m next to
 the devices, with three trunks between them, and the buses of n and m are kept
 at least three tracks apart. The extracted bridge fell to 9.2 fF in half p and
-9.0 fF in half n. The rest lies inside the units, where the gate heads and the
-drains of the diode-connected M2 units run beside their sources.
+9.0 fF in half n. Where the rest lies has not been traced.
