@@ -3,7 +3,6 @@
 # draw_biquad.py  layout of the fritone_biquad core
 # ----------------------------------------------------------------------
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -61,6 +60,7 @@ DNW_MARGIN = 1.5    # deep n-well beyond the p-wells (nwell.6 asks 1.03)
 TRUNK = 0.5
 TRUNK_PITCH = 0.9
 CAP_CLEAR = 1.6     # capm to the nearest unrelated metal3 (capm.11 asks 1.34)
+DNW_SPACE = 4.6     # deep n-well to the PMOS n-well (nwell.7 asks 4.5)
 
 
 def snap(value):
@@ -104,7 +104,7 @@ class Row:
     to the buses above, so no two stubs of one unit cross.
     """
 
-    def __init__(self, lay, groups, sd_nets, gate_nets, y0, tap=None, x_centre=0.0):
+    def __init__(self, lay, groups, sd_nets, gate_nets, y0, tap=None):
         self.lay = lay
         self.stubs = []
         self.bus_y = {}
@@ -126,7 +126,7 @@ class Row:
                 x += unit["l"] + 2 * END + UNIT_GAP
             group["span"] = (first, x - UNIT_GAP)
         width = x - UNIT_GAP
-        shift = x_centre - width / 2
+        shift = -width / 2
 
         top = self.diff_y
         self.diffs = []
@@ -208,7 +208,6 @@ class Layout:
     def __init__(self, name):
         self.cell = Cell(name)
         self.buses = []       # (net, y, x0, x1)
-        self.trunk_hits = []  # (net, y, layer) where a trunk must reach
 
     def stub(self, x, y_end, y_bus, net):
         """Metal1 from the end of a contact's cover to a metal2 bus, with its via."""
@@ -234,7 +233,7 @@ def count(key):
     return DEVICES[key][3]
 
 
-def draw(fault=None):
+def draw():
     lay = Layout("fritone_biquad")
     cell = lay.cell
 
@@ -286,7 +285,6 @@ def draw(fault=None):
     dnw = (hx0 - DNW_MARGIN, hy0 - DNW_MARGIN, hx1 + DNW_MARGIN, hy1 + DNW_MARGIN)
     cell.rect("dnwell", *dnw)
     outer = (dnw[0] - 0.4, dnw[1] - 0.4, dnw[2] + 0.4, dnw[3] + 0.4)
-    left_x1 = holes[0][0]
     mid_x0, mid_x1 = holes[0][2], holes[1][0]
     mid_y0, mid_y1 = holes[0][3], holes[2][1]
     cell.rect("nwell", outer[0], outer[1], hx0, outer[3])
@@ -313,7 +311,9 @@ def draw(fault=None):
     ring_tap(hy1 + DNW_MARGIN - 0.4 - TAP, top.bus_y[("sd", "VDD")])
 
     # row A: PMOS mirrors and start-up helpers in one n-well at VDD
-    y_a = max(outer[3] + 0.5, dnw[3] + 4.6 - 0.3 - 6 * PITCH - 0.2 + 0.4)
+    sd_a = ["NP", "NN", "VDD", "IB", "MP", "MN"]
+    nwell_below_y0 = 0.3 + len(sd_a) * PITCH + 0.2 - 0.4
+    y_a = max(outer[3] + 0.5, dnw[3] + DNW_SPACE - nwell_below_y0)
     pmos = (unit("SU", "MP", "NP", "NP")
             + unit("PF", "VDD", "IB", "MP", gap=LVT_GAP)
             + sum((unit("P2", "VDD", "IB", "NP") for _ in range(count("P2"))), [])
@@ -321,11 +321,10 @@ def draw(fault=None):
             + sum((unit("P2", "VDD", "IB", "NN") for _ in range(count("P2"))), [])
             + unit("PF", "VDD", "IB", "MN")
             + unit("SU", "MN", "NN", "NN", gap=LVT_GAP))
-    row_a = Row(lay, [{"units": pmos}], ["NP", "NN", "VDD", "IB", "MP", "MN"],
-                ["IB", "NP", "NN"], y_a, tap=("n", "VDD"))
-    px0, py0, px1, py1 = row_a.implants("psdm")
+    row_a = Row(lay, [{"units": pmos}], sd_a, ["IB", "NP", "NN"], y_a, tap=("n", "VDD"))
+    implant_top = row_a.implants("psdm")[3]
     cell.rect("nwell", row_a.x_range[0] - 0.4, row_a.tap_y[0] - 0.4,
-              row_a.x_range[1] + 0.4, py1 + 0.6)
+              row_a.x_range[1] + 0.4, implant_top + 0.6)
     for x0, y0, x1, y1, kind in row_a.diffs:
         if kind == "pfet_lvt":
             cell.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -343,18 +342,18 @@ def draw(fault=None):
     right_nets = ["MN", "BPN", "TN", "VDD", "NN"]
     trunk_x = {}
     for i, net in enumerate(left_nets):
-        trunk_x[net] = [x_low - TRUNK / 2 - i * TRUNK_PITCH]
+        trunk_x[net] = x_low - TRUNK / 2 - i * TRUNK_PITCH
     for i, net in enumerate(right_nets):
-        trunk_x[net] = [x_high + TRUNK / 2 + i * TRUNK_PITCH]
-    left_edge = trunk_x[left_nets[-1]][0] - TRUNK / 2
-    right_edge = trunk_x[right_nets[-1]][0] + TRUNK / 2
+        trunk_x[net] = x_high + TRUNK / 2 + i * TRUNK_PITCH
+    left_edge = trunk_x[left_nets[-1]] - TRUNK / 2
+    right_edge = trunk_x[right_nets[-1]] + TRUNK / 2
 
     # capacitors: C1 above C2, half p on the left, half n on the right
     (c1w, c1l), (c2w, c2l) = MIMS["C1"], MIMS["C2"]
     centre_y = (y_low + y_high) / 2
     cap_w = max(c1w, c2w)
     straps = []
-    plates = []
+    landings = []
     for side, half in ((-1, "P"), (1, "N")):
         inner = left_edge - CAP_CLEAR if side < 0 else right_edge + CAP_CLEAR
         caps = [(f"N{half}", c1w, c1l, centre_y + 0.42, centre_y + 0.42 + c1l),
@@ -367,16 +366,18 @@ def draw(fault=None):
                 cell.square("via3", via_x, vy, 0.2)
             cell.rect("met4", via_x - 0.2, y0 + 0.3, via_x + 0.2, y1 - 0.3)
             strap_y = (y0 + y1) / 2
-            cell.rect("met4", via_x, strap_y - 0.5, trunk_x[net][0] - side * 0.3, strap_y + 0.5)
-            cell.square("via3", trunk_x[net][0], strap_y, 0.2)
+            cell.rect("met4", via_x, strap_y - 0.5, trunk_x[net] - side * 0.3, strap_y + 0.5)
+            cell.square("via3", trunk_x[net], strap_y, 0.2)
             straps.append((net, strap_y))
+
+        # shared bottom plate at VSS, with a strip that takes the VSS buses
         plate_y0 = caps[1][3] - 0.14
         plate_y1 = caps[0][4] + 0.14
         plate_inner = inner - side * (0.14 + 1.0)
         plate_outer = inner + side * (cap_w + 0.14)
         cell.rect("met3", plate_inner, plate_y0, plate_outer, plate_y1)
-        plates.append((plate_inner + side * 0.35, min(plate_y0, y_low), plate_y1))
         cell.rect("met3", plate_inner, min(plate_y0, y_low), plate_inner + side * 0.7, plate_y1)
+        landings.append(plate_inner + side * 0.35)
 
     # buses, extended to their trunks and down to the plates for VSS
     spans = {}
@@ -384,9 +385,9 @@ def draw(fault=None):
         key = (net, round(y, 3))
         old = spans.get(key, (x0, x1))
         spans[key] = (min(old[0], x0), max(old[1], x1))
-    hits = {net: [y for _, y in straps if _ == net] for net in trunk_x}
+    hits = {net: [y for strap_net, y in straps if strap_net == net] for net in trunk_x}
     for (net, y), (x0, x1) in spans.items():
-        ends = [p[0] for p in plates] if net == "VSS" else trunk_x[net]
+        ends = landings if net == "VSS" else [trunk_x[net]]
         x0 = min([x0] + ends) - 0.2
         x1 = max([x1] + ends) + 0.2
         cell.rect("met2", x0, y - 0.16, x1, y + 0.16)
@@ -396,17 +397,17 @@ def draw(fault=None):
             hits[net].append(y)
 
     ports = {"IB", "BPP", "TP", "BPN", "TN", "VDD"}
-    for net, (x,) in trunk_x.items():
+    for net, x in trunk_x.items():
         ys = hits[net] + ([y_low] if net in ports else [])
         cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
         if net in ports:
             cell.label(net, x, y_low)
-    cell.label("VSS", plates[0][0], y_low)
+    cell.label("VSS", landings[0], y_low)
     return cell.cell
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the fritone_biquad core.")
     parser.add_argument("--out", default=str(ROOT / "build/gds/fritone_biquad.gds"))
     args = parser.parse_args()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
