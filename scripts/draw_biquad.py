@@ -14,22 +14,22 @@ ROOT = Path(__file__).resolve().parent.parent
 # ----------------------------------------------------------------------
 
 # Sizes in um. Counts are per half except the IB diode, which is shared.
-# Fingers are drawn as separate islands that LVS merges in parallel.
+# Fingers share one diffusion; the feed's are split over the two PMOS rows.
 #           kind        W      L     count  fingers
 DEVICES = {
-    "PB":  ("pfet",     2.0,   4.0,  3,     1),      # IB diode units
-    "P2":  ("pfet",     2.0,   4.0,  1,     1),      # I2 source
-    "PF":  ("pfet",    18.0,   1.0,  1,     9),      # feed of m
-    "SU":  ("pfet_lvt", 4.0,   2.0,  1,     1),      # start-up helper
-    "M1":  ("nfet",     8.0,   4.0,  1,     1),      # follower
-    "M3":  ("nfet",     4.0,   1.0,  4,     1),      # loop resistor, even count
-    "M2":  ("nfet",     2.0,   2.0,  4,     1),      # M2 and its copy each, 2a units
+    "PB":  ("pfet",     2.0,   4.0,  7,     1),      # IB diode units
+    "P2":  ("pfet",     2.0,   4.0,  2,     1),      # I2 source
+    "PF":  ("pfet",    52.0,   1.0,  1,    26),      # feed of m
+    "SU":  ("nfet_lvt", 2.0,   2.0,  1,     1),      # start-up helper, in an M2 well
+    "M1":  ("nfet",    12.0,   3.0,  1,     1),      # follower
+    "M3":  ("nfet_lvt", 3.0,   3.0,  4,     1),      # loop resistor, even count
+    "M2":  ("nfet",     2.0,   1.0,  2,     1),      # M2 and its copy each, 2a units
 }
 
 #          w      l
 MIMS = {
-    "C1":  (28.5,  28.5),
-    "C2":  (28.5,  28.5),
+    "C1":  (24.7,  24.7),
+    "C2":  (24.7,  24.7),
 }
 
 # ----------------------------------------------------------------------
@@ -48,6 +48,7 @@ LAYER = {
 GRID = 0.005
 END = 0.29          # diffusion beyond the gate, holds one contact column
 COLUMN = 0.145      # contact column centre from the gate edge
+SHARED = 0.29       # diffusion between two fingers
 HEAD = 0.40         # gate contact centre above the diffusion
 TAP = 0.41          # tap strip height
 TAP_GAP = 0.45      # tap strip to device diffusion
@@ -123,7 +124,7 @@ class Row:
             for unit in group["units"]:
                 x += unit.get("gap", 0.0)
                 placed.append((x + END, unit))
-                x += unit["l"] + 2 * END + UNIT_GAP
+                x += unit["nf"] * (unit["l"] + SHARED) - SHARED + 2 * END + UNIT_GAP
             group["span"] = (first, x - UNIT_GAP)
         width = x - UNIT_GAP
         shift = -width / 2
@@ -151,25 +152,32 @@ class Row:
 
     def unit(self, x, unit):
         lay = self.lay.cell
-        w, l = unit["w"], unit["l"]
+        w, l, fingers = unit["w"], unit["l"], unit["nf"]
+        pitch = l + SHARED
         y = self.diff_y
-        lay.rect("diff", x - END, y, x + l + END, y + w)
-        self.diffs.append((x - END, y, x + l + END, y + w, unit["kind"]))
+        right = x + fingers * pitch - SHARED
+        lay.rect("diff", x - END, y, right + END, y + w)
+        self.diffs.append((x - END, y, right + END, y + w, unit["kind"]))
 
-        # gate with its contact head
+        # gates with their contact heads
         head = y + w + HEAD
-        centre = x + l / 2
-        lay.rect("poly", x, y - 0.13, x + l, head + 0.165)
-        if l < 0.33:
-            lay.rect("poly", centre - 0.165, head - 0.165, centre + 0.165, head + 0.165)
-        lay.square("licon", centre, head, 0.17)
-        lay.square("npc", centre, head, 0.37)
-        lay.rect("li", centre - 0.085, head - 0.175, centre + 0.085, head + 0.175)
-        lay.square("mcon", centre, head, 0.17)
-        self.stubs.append(("gate", unit["g"], centre, head - 0.145))
+        for i in range(fingers):
+            gate = x + i * pitch
+            centre = gate + l / 2
+            lay.rect("poly", gate, y - 0.13, gate + l, head + 0.165)
+            if l < 0.33:
+                lay.rect("poly", centre - 0.165, head - 0.165, centre + 0.165, head + 0.165)
+            lay.square("licon", centre, head, 0.17)
+            lay.square("npc", centre, head, 0.37)
+            lay.rect("li", centre - 0.085, head - 0.175, centre + 0.085, head + 0.175)
+            lay.square("mcon", centre, head, 0.17)
+            self.stubs.append(("gate", unit["g"], centre, head - 0.145))
 
-        # source and drain columns
-        for column, net in ((x - COLUMN, unit["s"]), (x + l + COLUMN, unit["d"])):
+        # source and drain columns, alternating
+        columns = [x - COLUMN] + [x + j * pitch - SHARED / 2 for j in range(1, fingers)]
+        columns.append(right + COLUMN)
+        for j, column in enumerate(columns):
+            net = unit["s"] if j % 2 == 0 else unit["d"]
             cuts = spread(y + 0.06, y + w - 0.06, 0.17, 0.34)
             for cy in cuts:
                 lay.square("licon", column, cy, 0.17)
@@ -223,10 +231,15 @@ class Layout:
 # Floorplan
 # ----------------------------------------------------------------------
 
-def unit(key, s, g, d, gap=0.0):
-    kind, w, l, _, fingers = DEVICES[key]
-    return [{"kind": kind, "w": w / fingers, "l": l, "s": s, "g": g, "d": d,
-             "gap": gap if i == 0 else 0.0} for i in range(fingers)]
+def unit(key, s, g, d, gap=0.0, fingers=None):
+    kind, w, l, _, all_fingers = DEVICES[key]
+    return [{"kind": kind, "w": w / all_fingers, "l": l, "nf": fingers or all_fingers,
+             "s": s, "g": g, "d": d, "gap": gap}]
+
+
+def units(key, number, s, g, d):
+    return sum((unit(key, s, g, d) for _ in range(number)), [])
+
 
 
 def count(key):
@@ -250,22 +263,35 @@ def draw():
                 tap=("p", "VSS"))
     row_c.implants("nsdm")
 
-    # row B: M2 and copies in four isolated p-wells, diagonal per half
-    def well(half):
+    # row B: M2 and copies in four isolated p-wells. The upper row is the lower
+    # one turned by 180 degrees, so M2 and copy of each half share a centroid.
+    # The helper sits at the outer end of one well, a shorted dummy in the other.
+    def well(half, order, helper):
         units = []
-        a = count("M2") // 2
-        for kind in ("ABBA" * a)[:2 * a]:
-            drain = f"N{half}" if kind == "A" else f"BP{half}"
-            units += unit("M2", f"M{half}", f"N{half}", drain)
+        for i, kind in enumerate(order):
+            gap = LVT_GAP if i and "X" in order[i - 1:i + 1] else 0.0
+            if kind == "A":
+                units += unit("M2", f"M{half}", f"N{half}", f"N{half}", gap)
+            elif kind == "B":
+                units += unit("M2", f"M{half}", f"N{half}", f"BP{half}", gap)
+            elif helper:
+                units += unit("SU", f"N{half}", f"M{half}", f"M{half}", gap)
+            else:
+                units += unit("SU", f"M{half}", f"M{half}", f"M{half}", gap)
         return units
 
+    pairs = ("ABBA" * count("M2"))[:count("M2")]
+    upper = {"P": "X" + pairs, "N": pairs[::-1] + "X"}
+    lower = {"P": upper["P"][::-1], "N": upper["N"][::-1]}
+
     sd_b = ["NP", "NN", "VDD", "BPP", "BPN", "MP", "MN"]
-    gate_b = ["NP", "NN"]
+    gate_b = ["NP", "NN", "MP", "MN"]
     holes = []
 
-    def well_row(y0, left, right):
-        row = Row(lay, [{"units": well(left), "tap": ("p", f"M{left}")},
-                        {"units": well(right), "tap": ("p", f"M{right}"), "gap": WELL_GAP}],
+    def well_row(y0, left, right, orders, helper):
+        row = Row(lay, [{"units": well(left, orders[left], helper), "tap": ("p", f"M{left}")},
+                        {"units": well(right, orders[right], helper), "tap": ("p", f"M{right}"),
+                         "gap": WELL_GAP}],
                   sd_b, gate_b, y0)
         row.implants("nsdm")
         for group in row.groups:
@@ -275,8 +301,8 @@ def draw():
                           x1 + 0.6 + HOLE_MARGIN, top + 0.6))
         return row
 
-    bottom = well_row(row_c.top + 2.0, "N", "P")
-    top = well_row(bottom.top + 0.5, "P", "N")
+    bottom = well_row(row_c.top + 2.0, "N", "P", lower, False)
+    top = well_row(bottom.top + 0.5, "P", "N", upper, True)
 
     hx0 = min(h[0] for h in holes)
     hy0 = min(h[1] for h in holes)
@@ -310,33 +336,46 @@ def draw():
     ring_tap(hy0 - DNW_MARGIN + 0.4, bottom.bus_y[("sd", "VDD")])
     ring_tap(hy1 + DNW_MARGIN - 0.4 - TAP, top.bus_y[("sd", "VDD")])
 
-    # row A: PMOS mirrors and start-up helpers in one n-well at VDD
+    # rows A1 and A2: PMOS mirrors in one n-well at VDD, the feeds split over both
+    def pmos(upper):
+        def share(number):
+            return number // 2 if upper else number - number // 2
+        feed = share(DEVICES["PF"][4])
+        units_ = []
+        if feed:
+            units_ += unit("PF", "VDD", "IB", "MP", fingers=feed)
+        units_ += (units("P2", share(count("P2")), "VDD", "IB", "NP")
+                   + units("PB", share(count("PB")), "VDD", "IB", "IB")
+                   + units("P2", share(count("P2")), "VDD", "IB", "NN"))
+        if feed:
+            units_ += unit("PF", "VDD", "IB", "MN", fingers=feed)
+        return units_
+
     sd_a = ["NP", "NN", "VDD", "IB", "MP", "MN"]
     nwell_below_y0 = 0.3 + len(sd_a) * PITCH + 0.2 - 0.4
     y_a = max(outer[3] + 0.5, dnw[3] + DNW_SPACE - nwell_below_y0)
-    pmos = (unit("SU", "MP", "NP", "NP")
-            + unit("PF", "VDD", "IB", "MP", gap=LVT_GAP)
-            + sum((unit("P2", "VDD", "IB", "NP") for _ in range(count("P2"))), [])
-            + sum((unit("PB", "VDD", "IB", "IB") for _ in range(count("PB"))), [])
-            + sum((unit("P2", "VDD", "IB", "NN") for _ in range(count("P2"))), [])
-            + unit("PF", "VDD", "IB", "MN")
-            + unit("SU", "MN", "NN", "NN", gap=LVT_GAP))
-    row_a = Row(lay, [{"units": pmos}], sd_a, ["IB", "NP", "NN"], y_a, tap=("n", "VDD"))
-    implant_top = row_a.implants("psdm")[3]
-    cell.rect("nwell", row_a.x_range[0] - 0.4, row_a.tap_y[0] - 0.4,
-              row_a.x_range[1] + 0.4, implant_top + 0.6)
-    for x0, y0, x1, y1, kind in row_a.diffs:
-        if kind == "pfet_lvt":
-            cell.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    row_a1 = Row(lay, [{"units": pmos(False)}], sd_a, ["IB"], y_a, tap=("n", "VDD"))
+    row_a2 = Row(lay, [{"units": pmos(True)}], sd_a, ["IB"], row_a1.top + 0.3,
+                 tap=("n", "VDD"))
+    row_a1.implants("psdm")
+    implant_top = row_a2.implants("psdm")[3]
+    cell.rect("nwell", min(row_a1.x_range[0], row_a2.x_range[0]) - 0.4, row_a1.tap_y[0] - 0.4,
+              max(row_a1.x_range[1], row_a2.x_range[1]) + 0.4, implant_top + 0.6)
+
+    # low-threshold implant
+    rows = [row_a2, row_a1, top, bottom, row_c]
+    for row in rows:
+        for x0, y0, x1, y1, kind in row.diffs:
+            if kind.endswith("_lvt"):
+                cell.rect("lvtn", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
 
     # ------------------------------------------------------------------
     # Channels, trunks and capacitors
     # ------------------------------------------------------------------
-    rows = [row_a, top, bottom, row_c]
     x_low = min(min(r.x_range[0] for r in rows), outer[0]) - 1.0
     x_high = max(max(r.x_range[1] for r in rows), outer[2]) + 1.0
     y_low = -0.5
-    y_high = row_a.top + 0.5
+    y_high = row_a2.top + 0.5
 
     left_nets = ["MP", "BPP", "TP", "IB", "NP"]
     right_nets = ["MN", "BPN", "TN", "VDD", "NN"]
