@@ -112,6 +112,7 @@ class Row:
         for i, net in enumerate(sd_nets):
             self.bus_y[("sd", net)] = y0 + 0.3 + i * PITCH
         tap_bottom = y0 + 0.3 + len(sd_nets) * PITCH + 0.2
+        self.y0 = y0
         self.tap_y = (tap_bottom, tap_bottom + TAP)
         self.diff_y = tap_bottom + TAP + TAP_GAP
 
@@ -353,7 +354,7 @@ def draw():
 
     sd_a = ["NP", "NN", "VDD", "IB", "MP", "MN"]
     nwell_below_y0 = 0.3 + len(sd_a) * PITCH + 0.2 - 0.4
-    y_a = max(outer[3] + 0.5, dnw[3] + DNW_SPACE - nwell_below_y0)
+    y_a = max(outer[3] + 0.5, top.top + 0.5, dnw[3] + DNW_SPACE - nwell_below_y0)
     row_a1 = Row(lay, [{"units": pmos(False)}], sd_a, ["IB"], y_a, tap=("n", "VDD"))
     row_a2 = Row(lay, [{"units": pmos(True)}], sd_a, ["IB"], row_a1.top + 0.3,
                  tap=("n", "VDD"))
@@ -362,8 +363,13 @@ def draw():
     cell.rect("nwell", min(row_a1.x_range[0], row_a2.x_range[0]) - 0.4, row_a1.tap_y[0] - 0.4,
               max(row_a1.x_range[1], row_a2.x_range[1]) + 0.4, implant_top + 0.6)
 
-    # low-threshold implant
+    # Every row owns the band from its lowest bus to its highest, and no two
+    # bands may meet, because a bus of one row would short a bus of another.
     rows = [row_a2, row_a1, top, bottom, row_c]
+    for upper_row, lower_row in zip(rows, rows[1:]):
+        assert upper_row.y0 > lower_row.top, "rows overlap"
+
+    # low-threshold implant
     for row in rows:
         for x0, y0, x1, y1, kind in row.diffs:
             if kind.endswith("_lvt"):
@@ -415,7 +421,8 @@ def draw():
         plate_inner = inner - side * (0.14 + 1.0)
         plate_outer = inner + side * (cap_w + 0.14)
         cell.rect("met3", plate_inner, plate_y0, plate_outer, plate_y1)
-        cell.rect("met3", plate_inner, min(plate_y0, y_low), plate_inner + side * 0.7, plate_y1)
+        cell.rect("met3", plate_inner, min(plate_y0, y_low),
+                  plate_inner + side * 0.7, max(plate_y1, y_high))
         landings.append(plate_inner + side * 0.35)
 
     # buses, extended to their trunks and down to the plates for VSS
