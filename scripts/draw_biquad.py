@@ -17,19 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 # Fingers share one diffusion; the feed's are split over the two PMOS rows.
 #           kind        W      L     count  fingers
 DEVICES = {
-    "PB":  ("pfet",     2.0,   4.0,  7,     1),      # IB diode units
+    "PB":  ("pfet",     2.0,   4.0,  8,     1),      # IB diode units
     "P2":  ("pfet",     2.0,   4.0,  2,     1),      # I2 source
-    "PF":  ("pfet",    52.0,   1.0,  1,    26),      # feed of m
+    "PF":  ("pfet",    60.0,   1.0,  1,    30),      # feed of m
     "SU":  ("nfet_lvt", 2.0,   2.0,  1,     1),      # start-up helper, in an M2 well
     "M1":  ("nfet",    12.0,   3.0,  1,     1),      # follower
-    "M3":  ("nfet_lvt", 3.0,   3.0,  4,     1),      # loop resistor, even count
+    "M3":  ("nfet_lvt", 2.0,   4.0,  4,     1),      # loop resistor, even count
     "M2":  ("nfet",     2.0,   1.0,  2,     1),      # M2 and its copy each, 2a units
 }
 
 #          w      l
 MIMS = {
-    "C1":  (24.7,  24.7),
-    "C2":  (24.7,  24.7),
+    "C1":  (23.2,  23.2),
+    "C2":  (23.2,  23.2),
 }
 
 # ----------------------------------------------------------------------
