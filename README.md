@@ -27,8 +27,8 @@ IREF (PTAT) ─► fritone_bias: 100 nA to each block, VTRIP, EN power-down
 The table lists every row of the sign-off configuration from the full
 `make check` run of 2026-12-24 (signoff 1.6c), at the corners tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every figure comes from the
-schematic: the biquad core is not drawn yet, so the rows that the
-specification sets on the extracted core (wake_corners, f0, q) are judged on
+schematic: the biquad core was not drawn then, so the rows that the
+specification sets on the extracted core (wake_corners, f0, q) were judged on
 the schematic too. The rows below the logic rows are the project's own. The
 idle-noise row is an estimate, because ngspice's devices make no noise in a
 transient: its bench also puts the input-referred noise over the channel's
@@ -66,7 +66,37 @@ failures met on the way, with their causes and fixes, are in `doc/notes/`. The
 review of the plan and the test that covers each finding are in
 `doc/design_review.rst`.
 
-## 3 Getting started
+## 3 Drawn biquad core
+
+The biquad core, fritone_biquad with its PMOS mirrors and its four MIM
+capacitors, is drawn by `scripts/draw_biquad.py` (`make gds`, part of
+`make build`). The sizes and counts of its devices sit in one table at the top
+of the script and must follow `spice/fritone_biquad.spice`, which carries no
+wire loads. M2 and its copy units of each half share two isolated p-wells
+(deep n-well, n-well ring at VDD, p-tap at that half's m), placed diagonally so
+that the pair across the halves is common-centroid as well. The M3 units of
+both halves form one common-centroid row with dummies at its ends, beside the
+two followers. C1 and C2 of half p lie to the left and those of half n to the
+right, on bottom plates at VSS. Every whole-channel bench simulates the Magic
+extraction of this layout. `make layout-png` redraws the plot below.
+
+![fritone_biquad layout](doc/fritone_biquad_layout.png)
+
+The drawn core has its own configuration, `signoff/fritone_biquad.toml`. Its
+run of 2026-12-24 (signoff 1.6c, sizes of the core as now committed) gave the
+figures below, all from the extracted core driven and loaded as in the
+channel.
+
+| Check or row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| drc: KLayout deck and Magic full rules | no error | | | | met |
+| lvs: Magic and netgen | match | | | | met |
+| area (um2), 130.1 um by 60.2 um | | 7838 | | | |
+| core_f0: centre frequency (kHz) | 400 to 625 | 485.9 | 425.5 | 556.4 | met |
+| core_q: pole Q | 1.1 to 2.0 | 1.338 | 1.368 | 1.304 | met |
+| faults: p-well tap on the wrong half's m | caught by lvs | | | | met |
+
+## 4 Getting started
 
 Two commands cover normal use:
 
@@ -78,7 +108,7 @@ make check    # builds everything, runs signoff on each configuration, runs pyte
 One bench at one corner is `make bench BENCH=wake_6mv CORNER=ss_cold`, which
 calls `signoff sim signoff/fritone.toml BENCH --corner CORNER`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the tools below. `.ci/run` installs the Python packages from
 `requirements.txt` and the Debian packages it uses; the rest come with the
@@ -91,12 +121,14 @@ machine.
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models and standard cells |
 | Python 3 with numpy, matplotlib and pytest | measurement code, gm/ID sweeps, plots and tests |
+| gdstk | the layout of the biquad core |
+| Magic, netgen and KLayout | DRC, extraction and LVS of the drawn core (run by signoff), and its plot |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
 which is where the channel is today.
 
-## 5 Files
+## 6 Files
 
 The repository is laid out as below.
 
@@ -106,7 +138,7 @@ The repository is laid out as below.
 | `rtl/`, `syn/` | the sequencer in SystemVerilog and its Yosys script |
 | `benches/` | ngspice decks of the sign-off rows and the block benches |
 | `fritone/` | measurement code that the benches call |
-| `scripts/` | gm/ID sweep, netlist converter for the sequencer, demo plot |
+| `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and plots |
