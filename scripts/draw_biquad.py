@@ -242,7 +242,6 @@ def units(key, number, s, g, d):
     return sum((unit(key, s, g, d) for _ in range(number)), [])
 
 
-
 def count(key):
     return DEVICES[key][3]
 
@@ -253,7 +252,7 @@ def draw():
 
     # row C: followers and the M3 common-centroid row, in the substrate
     m3 = []
-    for i in range(count("M3") // 2):
+    for _ in range(count("M3") // 2):
         for half in "PNNP":
             m3 += unit("M3", "VSS", f"T{half}", f"T{half}")
     dummy = unit("M3", "VSS", "VSS", "VSS")
@@ -268,18 +267,18 @@ def draw():
     # one turned by 180 degrees, so M2 and copy of each half share a centroid.
     # The helper sits at the outer end of one well, a shorted dummy in the other.
     def well(half, order, helper):
-        units = []
+        well_units = []
         for i, kind in enumerate(order):
             gap = LVT_GAP if i and "X" in order[i - 1:i + 1] else 0.0
             if kind == "A":
-                units += unit("M2", f"M{half}", f"N{half}", f"N{half}", gap)
+                well_units += unit("M2", f"M{half}", f"N{half}", f"N{half}", gap)
             elif kind == "B":
-                units += unit("M2", f"M{half}", f"N{half}", f"BP{half}", gap)
+                well_units += unit("M2", f"M{half}", f"N{half}", f"BP{half}", gap)
             elif helper:
-                units += unit("SU", f"N{half}", f"M{half}", f"M{half}", gap)
+                well_units += unit("SU", f"N{half}", f"M{half}", f"M{half}", gap)
             else:
-                units += unit("SU", f"M{half}", f"M{half}", f"M{half}", gap)
-        return units
+                well_units += unit("SU", f"M{half}", f"M{half}", f"M{half}", gap)
+        return well_units
 
     pairs = ("ABBA" * count("M2"))[:count("M2")]
     upper = {"P": "X" + pairs, "N": pairs[::-1] + "X"}
@@ -342,15 +341,15 @@ def draw():
         def share(number):
             return number // 2 if upper else number - number // 2
         feed = share(DEVICES["PF"][4])
-        units_ = []
+        row_units = []
         if feed:
-            units_ += unit("PF", "VDD", "IB", "MP", fingers=feed)
-        units_ += (units("P2", share(count("P2")), "VDD", "IB", "NP")
-                   + units("PB", share(count("PB")), "VDD", "IB", "IB")
-                   + units("P2", share(count("P2")), "VDD", "IB", "NN"))
+            row_units += unit("PF", "VDD", "IB", "MP", fingers=feed)
+        row_units += (units("P2", share(count("P2")), "VDD", "IB", "NP")
+                      + units("PB", share(count("PB")), "VDD", "IB", "IB")
+                      + units("P2", share(count("P2")), "VDD", "IB", "NN"))
         if feed:
-            units_ += unit("PF", "VDD", "IB", "MN", fingers=feed)
-        return units_
+            row_units += unit("PF", "VDD", "IB", "MN", fingers=feed)
+        return row_units
 
     sd_a = ["NP", "NN", "VDD", "IB", "MP", "MN"]
     nwell_below_y0 = 0.3 + len(sd_a) * PITCH + 0.2 - 0.4
