@@ -9,3 +9,6 @@ metal1 strap of each was started on the far side of its contact instead of the
 near side, so it left the contact uncovered. The strap end is now chosen from
 the direction of the bus, which puts the contact inside the strap for a bus
 above or below.
+Note that LVS still matched with the ring unconnected, because the ring holds
+no device terminal. Only the extraction showed it, as a floating deep n-well
+node with about 15 fF to each m.
