@@ -92,13 +92,4 @@ XSUN   MN  MN   NN   MN   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2  ad=0.58   as=
 XC1N   NN  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
 XC2N   MN  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
 
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-
-Cw_NP  NP  VSS  11f
-Cw_MP  MP  VSS  10f
-Cw_NN  NN  VSS  11f
-Cw_MN  MN  VSS  10f
-
 .ends fritone_biquad
