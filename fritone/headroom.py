@@ -115,6 +115,21 @@ def devices(text, instances=BLOCKS):
     return result
 
 
+def followers(text, core="fritone_biquad", instance="xbiquad"):
+    """The core's followers M1: MOSFETs with the gate on a node n and the source on a node T.
+
+    The extracted core renumbers its devices, so M1 is found by its terminals.
+    """
+    cell = subcircuits(text).get(core)
+    if cell is None:
+        raise MeasureError(f"subcircuit {core} is not in the netlist")
+    found = [f"{instance}.{words[0].lower()}" for words in cell
+             if len(words) > 4 and words[2].lower() in ("np", "nn") and words[3].lower() in ("tp", "tn")]
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} followers found in {core}, two expected")
+    return found
+
+
 def probe(name, master, quantity):
     return f"@m.{name}.m{master}[{quantity}]"
 
@@ -145,21 +160,37 @@ def margins(log, found, triode=TRIODE):
     return sorted(result)
 
 
+def follower_vds(log, found, names):
+    """Least Vds of the named devices."""
+    values = printed(log)
+    index = {name: number for number, (name, _) in enumerate(found)}
+    drops = []
+    for name in names:
+        if name not in index or f"q{index[name]}_vds" not in values:
+            raise MeasureError(f"operating point of {name} missing from the log")
+        drops.append((abs(values[f"q{index[name]}_vds"]), name))
+    return min(drops)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        found = devices(Path(netlist).read_text())
+        text = Path(netlist).read_text()
+        found = devices(text)
         log = simulate(folder, "headroom.sp", deck(os.environ["SIGNOFF_HEADER"], netlist,
                                                    float(os.environ["SIGNOFF_VDD"]),
                                                    float(os.environ["SIGNOFF_TEMP"]), found))
         ranked = margins(log, found)
+        drop, follower = follower_vds(log, found, followers(text))
     except MeasureError as error:
         sys.exit(f"headroom: {error}")
     for margin, name in ranked[:5]:
         print(f"note: {name} has {margin * 1e3:.0f} mV over Vdsat")
+    print(f"note: follower M1 ({follower}) has the least Vds of the two")
     print(f"least_margin_mv = {ranked[0][0] * 1e3:.4g}")
     print(f"devices_counted = {len(ranked)}")
+    print(f"follower_vds_mv = {drop * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -252,3 +252,27 @@ def test_printed_takes_echoed_numbers_only():
            "noisy_a = nan(ind)x\n"
            "Circuit: * run at tt, 1.8 v, 27 c\n")
     assert printed(log) == {"sink_a": -1.87e-08}
+
+
+def test_headroom_finds_both_followers_and_the_lower():
+    from fritone import headroom as bench
+    netlist = (CASES / "headroom_core.spice").read_text()
+    found = bench.devices(netlist, "Xbiquad vdd 0 tp tn bpp bpn ib fritone_biquad\n")
+    names = bench.followers(netlist)
+    assert names == ["xbiquad.x1", "xbiquad.x3"]
+    index = {name: number for number, (name, _) in enumerate(found)}
+    for first, second in ((0.31, 0.27), (0.27, 0.31)):
+        log = f"q{index['xbiquad.x1']}_vds = {first}\nq{index['xbiquad.x3']}_vds = {second}\n"
+        drop, name = bench.follower_vds(log, found, names)
+        assert drop == pytest.approx(0.27)
+        assert name == ("xbiquad.x3" if second < first else "xbiquad.x1")
+
+
+def test_headroom_followers_missing_fails():
+    from fritone import headroom as bench
+    with pytest.raises(MeasureError):
+        bench.followers((CASES / "headroom_cells.spice").read_text())
+    netlist = (CASES / "headroom_core.spice").read_text()
+    found = bench.devices(netlist, "Xbiquad vdd 0 tp tn bpp bpn ib fritone_biquad\n")
+    with pytest.raises(MeasureError):
+        bench.follower_vds("q1_vds = 0.3\n", found, bench.followers(netlist))
