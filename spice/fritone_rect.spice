@@ -8,36 +8,28 @@
 * Bias
 * ======================================================================
 
-XPB1     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 20 nA unit at 200 nA/sq, long for matching and low noise
+XPB1     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 20 nA unit
 XPB2     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB3     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB4     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB5     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XPSP1    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 80 nA feed, 60 nA left through the pin device
-XPSP2    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSP3    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSP4    BPP    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSN1    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSN2    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSN3    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPSN4    BPN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPSP1    BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 200 nA feed, 160 nA left through the pin
+XPSP2    BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPSN1    BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPSN2    BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-XPI1     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA stage bias
-XPI2     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPI3     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPI4     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPI5     X1     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 300 nA, three of the units that cancel the output
+XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPI3     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XPRF1    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF2    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF3    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF4    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF5    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPTH1    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH1    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 60 nA into the threshold diode
 XPTH2    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPTH3    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPTH4    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPTH5    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPA1     GN     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 10 nA through the stack
 XPG1     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ the rest of the 130 nA in XCA bypasses the stack
 XPG2     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -48,72 +40,67 @@ XPG6     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XGC      GP     VSS    GB     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ cascode into GP, gate at VSS
 XGS      GB     READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ while READY is low, pulls GB down and cuts off XGC
 
-XREF     NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA, gate line of the cancel sink and servo level
+XREF1    NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ four 25 nA units, gate line of the servo tail and the cascode bias
+XREF2    NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XREF3    NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XREF4    NREF   NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* amplifier line, 100 nA units
+XNA1     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNA2     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNA3     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XNA4     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
 * Copy difference
 * ======================================================================
 
-* The pins sit one PMOS Vsg above VSS. Body at the source keeps that level free of VDD.
-XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8     w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ one Vsg above VSS, 1.02 to 1.10 V over the corners, 60 nA
-XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8     w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+* The pins sit one hvt Vsg above VSS, which leaves X1 and NI room under them.
+XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8_hvt w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ input node near 1.2 V, 160 nA
+XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8_hvt w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ lvt weak inversion has no voff mismatch, 8 um2 each
-XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ low gm/ID for a 3% ratio, NI pole near 2 MHz
+XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ======================================================================
-* Amplifier
+* Amplifier and band limit
 * ======================================================================
 
-XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ 100 nA, gm/ID near 15, X1 pole near 5 MHz
-XA1O1    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ gain 5
-XA1O2    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XA1O3    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XA1O4    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
-XA1O5    X2     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=2     ad=0.145  as=0.145  pd=1.58   ps=1.58
+* The gate capacitance of the six units on X1 against the input diode's gm sets the
+* band limit. Its gm follows the PTAT bias, so the corner holds over temperature.
+XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, gm/ID near 6 for a 1.5% ratio
+XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
+XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XA2      X2     X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    $ 500 nA, gm/ID near 12, 2.25 um2 for matching
-XA2O1    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    $ gain 5
-XA2O2    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
-XA2O3    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
-XA2O4    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
-XA2O5    Y      X2     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58
-
-XCAN1    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ cancels the 2.5 uA output bias, L 8 for low gds
-XCAN2    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN3    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN4    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN5    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN6    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN7    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN8    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN9    Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN10   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN11   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN12   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN13   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN14   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN15   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN16   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN17   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN18   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN19   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN20   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN21   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN22   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN23   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN24   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XCAN25   Y      NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ cancels the 1.5 uA output bias, five times XPI
+XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN3    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN4    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN5    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN6    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN7    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN8    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN9    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN10   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN11   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN12   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN13   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN14   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
 * Servo
 * ======================================================================
 
-XSA      SL     S      ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair, range is the 95 nA tail
-XSB      X1     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSA      X1     S      ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair
+XSB      SL     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
 XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 95 nA
+XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ servo tail, one 25 nA unit, range plus or minus 25 nA
 XPSR1    SC     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XSR      SR     SR     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=20    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ quiet servo level, kept off the cancel gate line
 
@@ -129,21 +116,21 @@ XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  
 
 * The resistor adds a zero near 500 kHz, about 15 degrees of phase for the fast servo.
 XRZ      S      SZ     VSS    sky130_fd_pr__res_high_po_0p35  l=110
-XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=38 l=38  $ 2.9 pF, servo corner near 20 kHz
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * ======================================================================
 * Conveyor
 * ======================================================================
 
 XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58  $ a hundred follower units, 0.1 to 0.4 nA per unit at rest
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.1 to 0.4 nA per unit at rest
 XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
 
-XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, 15 nA peak each at 4 nA of input
-XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN3     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN4     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XFN5     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, 15 nA peak each at 4 nA of input
+XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN3     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN4     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN5     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP1     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP2     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP3     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -172,8 +159,8 @@ XWX      GN     READY  GX     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5  
 * ======================================================================
 
 * The outputs are cascoded so that the RO level and VDD do not move the ratio.
-XMND     DN     DN     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58   $ lvt keeps DN 0.2 V above Y at ss_cold, 160 um2 for matching
-XMNO     RN1    DN     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMND     DN     DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2, regular Vt keeps the diode saturated at ff_hot
+XMNO     RN1    DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMNC     RO     VBP    RN1    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode, holds the output near the diode level
 
 XMPD     DP     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2 in weak inversion for a 2.5% ratio
@@ -189,14 +176,15 @@ XPBN1    VBN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XBN2     VBN    VBN    BN1    VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XBN1     BN1    BN1    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ lvt Vgs plus nfet Vgs for the NMOS cascode
 XBP      VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ VDD less 1.1 V for the PMOS cascodes
-XBPS     VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBPS1    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XBPS2    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ======================================================================
 * Servo sense
 * ======================================================================
 
-XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, a fifth of the signed current
-XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8     w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, a fifth of the signed current
+XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP1     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -215,11 +203,8 @@ XTD1     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20   
 XTD2     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD3     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD4     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD6     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD7     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.45  l=20    ad=0.421  as=0.421  pd=3.48   ps=3.48    $ 7 to 1.45 of 100 nA gives 18.7 nA, a 2.9 mV threshold at tt
-XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=1.45  l=20    ad=0.421  as=0.421  pd=3.48   ps=3.48
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 4 units of 60 nA, 30 nA
+XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
 * Integrator and reset
@@ -231,14 +216,14 @@ XRST     VINT   READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with the perimeter
 
 * wire loads
-Cw_X1      X1     VSS 16f
-Cw_NREF    NREF   VSS 34f
-Cw_NTH     NTH    VSS 15f
+Cw_X1      X1     VSS 13f
+Cw_NREF    NREF   VSS 12f
+Cw_PA      PA     VSS 22f
+Cw_NTH     NTH    VSS 8f
 Cw_GN      GN     VSS 11f
 Cw_GP      GP     VSS 16f
 Cw_NI      NI     VSS 4f
-Cw_X2      X2     VSS 12f
-Cw_Y       Y      VSS 46f
+Cw_Y       Y      VSS 26f
 Cw_SL      SL     VSS 4f
 Cw_ST      ST     VSS 4f
 Cw_S       S      VSS 6f
