@@ -14,7 +14,7 @@ from fritone.measure import MeasureError
 
 BLOCKS = """Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip   fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
-Xbiquad vdd 0 tp tn bpp bpn ib_bq                        fritone_biquad
+Xbiquad vdd 0 tp tn {bpp} {bpn} ib_bq                        fritone_biquad
 Xrect   vdd 0 bpp bpn ready {ro} {ith} vint ib_rect      fritone_rect
 Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 """
@@ -22,8 +22,9 @@ Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 PRINTED = re.compile(r"(\w+) = (\S+)$")
 
 
-def blocks(ro="ro", ith="ith"):
-    return BLOCKS.format(ro=ro, ith=ith)
+def blocks(ro="ro", ith="ith", copies=("bpp", "bpn")):
+    """The blocks, with the copies' drains on their own nets when a bench reads their currents."""
+    return BLOCKS.format(ro=ro, ith=ith, bpp=copies[0], bpn=copies[1])
 
 
 def reference_current(temp):

@@ -116,6 +116,34 @@ def threshold(amplitudes, rectified, sink):
     raise MeasureError(f"rectified current {rectified.tolist()} never reaches {sink}")
 
 
+def sine_amplitude(rms, mean):
+    """Peak amplitude of a sinusoid riding on a mean, from its rms over whole periods."""
+    if not (math.isfinite(rms) and math.isfinite(mean)) or rms < 0:
+        raise MeasureError(f"rms {rms} and mean {mean} are not a measurement")
+    swing = rms * rms - mean * mean
+    if swing <= 0:
+        raise MeasureError(f"rms {rms} holds no swing about the mean {mean}")
+    return math.sqrt(2.0 * swing)
+
+
+def chain_threshold(gain, transfer, sink, idle):
+    """Input amplitude at which the rectified mean reaches the sink, from the chain's three figures.
+
+    gain is the copy difference per volt of input at the carrier, transfer the rise of the
+    rectified mean per peak of the copy difference, and idle the rectified mean with no input.
+    An idle current at or above the sink wakes the channel with no input, which is a threshold
+    of zero.
+    """
+    for name, value in (("gain", gain), ("transfer", transfer), ("sink", sink)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} {value} is not positive")
+    if not math.isfinite(idle):
+        raise MeasureError(f"idle current {idle} is not a number")
+    if idle >= sink:
+        return 0.0
+    return (sink - idle) / (transfer * gain)
+
+
 # ----------------------------------------------------------------------
 # Harmonics
 # ----------------------------------------------------------------------

@@ -3,48 +3,75 @@
 # ----------------------------------------------------------------------
 """Threshold bench: one ngspice run per sample on the channel's analog path.
 
-The rectifier output (RO) and the threshold sink (ITH) are held at the integrator's
-resting voltage and read as currents while the input steps through a few in-band
-amplitudes. The detection threshold is the amplitude at which the mean rectified
-current equals the threshold current.
+The run holds one mismatch draw for three short benches: an operating point for the
+threshold current and the servo's output, an .ac point for the band-pass gain from the input
+to the copy difference at the carrier, and a transient that steps the input through a few
+in-band amplitudes for the rectifier's transfer. The rectifier output (RO) and the threshold
+sink (ITH) are held at the integrator's resting voltage and read as currents, and the copy
+currents are read between the biquad and the rectifier. The threshold follows from the three
+figures; the amplitude at which the stepped rectified mean crosses the sink is printed beside
+it as a cross-check.
 """
 import os
 import sys
 from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
-from fritone.measure import MeasureError, threshold
+from fritone.measure import MeasureError, chain_threshold, sine_amplitude, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
+TRANSFER_STEP = 2
 FREQUENCY = 500e3
 SETTLE = 60e-6
 STEP = 25e-6
-WINDOW = 15e-6
+WINDOW = 16e-6
 HOLD = 0.15
 
 DECK = """Fritone threshold of one sample
 .include {header}
 .include {netlist}
 
+* DC values for .op and .ac, waveforms for the transient
 VDD     vdd     0  {vdd}
-Ven     en      0  pwl(0 0 1u 0 1.005u {vdd})
+Ven     en      0  dc {vdd} pwl(0 0 1u 0 1.005u {vdd})
 Iref    iref    0  {iref}
-Vready  ready_s 0  pwl(0 0 40u 0 40.005u {vdd})
+Vready  ready_s 0  dc {vdd} pwl(0 0 40u 0 40.005u {vdd})
 Rready  ready_s ready 1k
+
 Venv    env     0  pwl({envelope})
 Vcar    carrier 0  sin(0 1 {frequency})
 Bp      srcp    0  v = 0.3 + 0.5*v(env)*v(carrier)
 Bn      srcn    0  v = 0.3 - 0.5*v(env)*v(carrier)
-Rp      srcp    inp  50k
-Rn      srcn    inn  50k
+Vacp    srcp    acp  dc 0 ac 0.5
+Vacn    srcn    acn  dc 0 ac 0.5 180
+Rp      acp     inp  50k
+Rn      acn     inn  50k
 
-{blocks}Vro     ro      0  {hold}
+{blocks}Vbpp    bpp     bpp_core  0
+Vbpn    bpn     bpn_core  0
+Vro     ro      0  {hold}
 Vith    ith     0  {hold}
 
-.tran 20n {stop} 0 20n
 .control
-save i(vro) i(vith)
-run
+save i(vro) i(vith) i(vbpp) i(vbpn)
+
+* threshold current and servo output
+op
+let ith_op = -i(vith)
+let servo = @m.xrect.xslo.msky130_fd_pr__pfet_01v8[id] - @m.xrect.xsa.msky130_fd_pr__nfet_01v8_lvt[id]
+let servo_range = @m.xrect.xst.msky130_fd_pr__nfet_01v8[id]
+echo "ith_op = $&ith_op"
+echo "servo = $&servo"
+echo "servo_range = $&servo_range"
+
+* band-pass gain at the carrier
+ac lin 1 {frequency} {frequency}
+let bandpass_gain = mag(i(vbpp) - i(vbpn))
+echo "gain = $&bandpass_gain"
+
+* stepped amplitudes
+tran 20n {stop} 0 20n
+let copy_difference = i(vbpp) - i(vbpn)
 {measures}
 .endc
 .end
@@ -71,34 +98,56 @@ def deck(header, netlist, vdd, temp):
     measures = []
     for index in range(len(AMPLITUDES)):
         start, end = window(index)
-        measures.append(f"meas tran ro{index} avg i(vro) from={start:.4g} to={end:.4g}")
-        measures.append(f"meas tran ith{index} avg i(vith) from={start:.4g} to={end:.4g}")
+        span = f"from={start:.4g} to={end:.4g}"
+        measures.append(f"meas tran ro{index} avg i(vro) {span}")
+        measures.append(f"meas tran ith{index} avg i(vith) {span}")
         measures.append(f'echo "ro{index} = $&ro{index}"')
         measures.append(f'echo "ith{index} = $&ith{index}"')
+    start, end = window(TRANSFER_STEP)
+    span = f"from={start:.4g} to={end:.4g}"
+    measures.append(f"meas tran d_mean avg copy_difference {span}")
+    measures.append(f"meas tran d_rms rms copy_difference {span}")
+    measures.append('echo "d_mean = $&d_mean"')
+    measures.append('echo "d_rms = $&d_rms"')
     return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
-                       blocks=blocks(), envelope=pwl,
+                       blocks=blocks(copies=("bpp_core", "bpn_core")), envelope=pwl,
                        frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures))
 
 
 def parse(log):
+    """Every figure of the run, or an error naming the first one missing."""
     values = printed(log)
-    rectified, sink = [], []
-    for index in range(len(AMPLITUDES)):
-        if f"ro{index}" not in values or f"ith{index}" not in values:
-            raise MeasureError(f"measure {index} missing from the ngspice log")
-        # Vro's current flows from its node into the source: the rectifier sources it.
-        rectified.append(values[f"ro{index}"])
-        sink.append(-values[f"ith{index}"])
-    return rectified, sink
+    names = ["ith_op", "servo", "servo_range", "gain", "d_mean", "d_rms"]
+    names += [f"{kind}{index}" for index in range(len(AMPLITUDES)) for kind in ("ro", "ith")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} missing from the ngspice log")
+    # Vro's current flows from its node into the source: the rectifier sources it.
+    rectified = [values[f"ro{index}"] for index in range(len(AMPLITUDES))]
+    sink = [-values[f"ith{index}"] for index in range(len(AMPLITUDES))]
+    return values, rectified, sink
 
 
-def figures(rectified, sink):
-    current = sum(sink) / len(sink)
+def figures(values, rectified, sink):
+    ith = values["ith_op"]
+    idle = rectified[0]
+    peak = sine_amplitude(values["d_rms"], values["d_mean"])
+    transfer = (rectified[TRANSFER_STEP] - idle) / peak
+    gain = values["gain"]
+    servo, span = values["servo"], values["servo_range"]
+    if not span > 0:
+        raise MeasureError(f"servo range {span} is not positive")
     return {
-        "threshold_mv": threshold(AMPLITUDES, rectified, current) * 1e3,
-        "idle_rect_na": rectified[0] * 1e9,
-        "ith_na": current * 1e9,
-        "idle_over_ith": rectified[0] / current,
+        "threshold_mv": chain_threshold(gain, transfer, ith, idle) * 1e3,
+        "threshold_stepped_mv": threshold(AMPLITUDES, rectified, sum(sink) / len(sink)) * 1e3,
+        "bandpass_gain_ua_per_v": gain * 1e6,
+        "rect_transfer": transfer,
+        "ith_na": ith * 1e9,
+        "idle_rect_na": idle * 1e9,
+        "idle_over_ith": idle / ith,
+        "servo_na": servo * 1e9,
+        "servo_margin_low_na": (span + servo) * 1e9,
+        "servo_margin_high_na": (span - servo) * 1e9,
     }
 
 
@@ -109,10 +158,10 @@ def main():
     try:
         log = simulate(folder, "threshold.sp",
                        deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, temp))
-        rectified, sink = parse(log)
+        values, rectified, sink = parse(log)
         for amplitude, current in zip(AMPLITUDES, rectified):
             print(f"note: {amplitude * 1e3:g} mV gives {current * 1e9:.3g} nA rectified")
-        for name, value in figures(rectified, sink).items():
+        for name, value in figures(values, rectified, sink).items():
             print(f"{name} = {value:.4g}")
     except MeasureError as error:
         sys.exit(f"threshold: {error}")

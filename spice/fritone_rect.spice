@@ -203,7 +203,8 @@ XTD1     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20   
 XTD2     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD3     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD4     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 4 units of 60 nA, 30 nA
+XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 5 units of 60 nA, 24 nA for a 2.9 mV threshold at tt
 XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
