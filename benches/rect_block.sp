@@ -44,7 +44,7 @@ echo "idd_op_ua = $&idd_op_ua"
 * headroom
 let least_headroom = 10
 set least_device = none
-foreach dev xpsp1 xpsp2 xpsn1 xpsn2 xpi1 xpi2 xpi3 xprf1 xprf2 xprf3 xprf4 xprf5 xpth1 xpth2 xpth3 xpa1
+foreach dev xpsp xpsn xpi1 xpi2 xpi3 xprf1 xprf2 xprf3 xprf4 xprf5 xpth1 xpth2 xpth3 xpa1
   let margin = @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   if margin < least_headroom
     let least_headroom = margin
@@ -72,14 +72,14 @@ foreach dev xcp xcn
     set least_device = $dev
   end
 end
-foreach dev xsa xsb xmpo xkpo xto1 xto2
+foreach dev xsa xsb xmpo xkpo xto1 xto2 xa1o1 xa1o2 xa1o3 xa1o4 xa1o5
   let margin = @m.xr.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   if margin < least_headroom
     let least_headroom = margin
     set least_device = $dev
   end
 end
-foreach dev xnio xa1o1 xa1o2 xa1o3 xa1o4 xa1o5 xst xca xfn1 xfn2 xfn3 xfn4 xfn5
+foreach dev xnio xst xca xfn1 xfn2 xfn3 xfn4 xfn5
   let margin = @m.xr.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xr.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   if margin < least_headroom
     let least_headroom = margin
@@ -114,7 +114,7 @@ echo "servo_na = $&servo_na"
 echo "tail_na = $&tail_na"
 
 * amplifier gain, output current taken as gm of the output row times v(x1)
-let gm_out = 5*@m.xr.xa1o1.msky130_fd_pr__nfet_01v8[gm]
+let gm_out = 5*@m.xr.xa1o1.msky130_fd_pr__nfet_01v8_lvt[gm]
 set gm_out = "$&gm_out"
 alter cfreeze c = 1
 ac dec 40 10k 50meg

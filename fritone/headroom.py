@@ -40,7 +40,7 @@ run
 .end
 """
 
-MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$", re.IGNORECASE)
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.IGNORECASE)
 OFF_CURRENT = 100e-12
 TRIODE = {
     "xbias.xcasn2": "stack device below the cascode-bias diode, sets Vdsat of the output cascodes",

@@ -114,6 +114,19 @@ def input_noise(frequency, current_noise, gain):
     return math.sqrt(float(np.trapezoid(density, frequency[band])))
 
 
+def input_density(frequency, current_noise, gain, at=500e3):
+    """Noise density referred to the input at one frequency, in V per root hertz."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"the spectrum does not reach {at:g} Hz")
+    logs = np.log(frequency)
+    noise = float(np.interp(math.log(at), logs, np.asarray(current_noise, dtype=float)))
+    transfer = float(np.interp(math.log(at), logs, np.abs(np.asarray(gain, dtype=float))))
+    if not noise > 0 or not transfer > 0:
+        raise MeasureError(f"no noise or no gain at {at:g} Hz")
+    return noise / transfer
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -126,6 +139,7 @@ def main():
         _, (gain_real, gain_imag) = read_wrdata(folder / "gain.txt", 2)
         sigma, _, bandwidth = noise_current(frequency, onoise)
         referred = input_noise(frequency, onoise, np.hypot(gain_real, gain_imag))
+        density = input_density(frequency, onoise, np.hypot(gain_real, gain_imag))
 
         step = 1.0 / (2.0 * bandwidth)
         log = simulate(folder, "idle.sp", IDLE.format(
@@ -143,6 +157,7 @@ def main():
     print(f"note: noise at the rectifier input {sigma * 1e9:.3g} nA rms over {bandwidth / 1e6:.3g} MHz, an estimate")
     print(f"rect_noise_na = {sigma * 1e9:.4g}")
     print(f"input_noise_uv = {referred * 1e6:.4g}")
+    print(f"input_density_nv = {density * 1e9:.4g}")
     print(f"idle_quiet_na = {quiet * 1e9:.4g}")
     print(f"idle_noise_na = {noisy * 1e9:.4g}")
     print(f"idle_noise_over_ith = {noisy / -sink:.4g}")

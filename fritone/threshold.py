@@ -10,7 +10,8 @@ in-band amplitudes for the rectifier's transfer. The rectifier output (RO) and t
 sink (ITH) are held at the integrator's resting voltage and read as currents, and the copy
 currents are read between the biquad and the rectifier. The threshold follows from the three
 figures; the amplitude at which the stepped rectified mean crosses the sink is printed beside
-it as a cross-check.
+it as a cross-check. The transfer is the line through two steps that bracket the threshold
+window, because the class-AB rectifier's dead zone bends it near zero.
 """
 import os
 import sys
@@ -20,7 +21,7 @@ from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, chain_threshold, sine_amplitude, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
-TRANSFER_STEP = 2
+TRANSFER_STEPS = (1, 3)
 FREQUENCY = 500e3
 SETTLE = 60e-6
 STEP = 25e-6
@@ -103,12 +104,13 @@ def deck(header, netlist, vdd, temp):
         measures.append(f"meas tran ith{index} avg i(vith) {span}")
         measures.append(f'echo "ro{index} = $&ro{index}"')
         measures.append(f'echo "ith{index} = $&ith{index}"')
-    start, end = window(TRANSFER_STEP)
-    span = f"from={start:.4g} to={end:.4g}"
-    measures.append(f"meas tran d_mean avg copy_difference {span}")
-    measures.append(f"meas tran d_rms rms copy_difference {span}")
-    measures.append('echo "d_mean = $&d_mean"')
-    measures.append('echo "d_rms = $&d_rms"')
+    for index in TRANSFER_STEPS:
+        start, end = window(index)
+        span = f"from={start:.4g} to={end:.4g}"
+        measures.append(f"meas tran d_mean{index} avg copy_difference {span}")
+        measures.append(f"meas tran d_rms{index} rms copy_difference {span}")
+        measures.append(f'echo "d_mean{index} = $&d_mean{index}"')
+        measures.append(f'echo "d_rms{index} = $&d_rms{index}"')
     return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
                        blocks=blocks(copies=("bpp_core", "bpn_core")), envelope=pwl,
                        frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures))
@@ -117,7 +119,8 @@ def deck(header, netlist, vdd, temp):
 def parse(log):
     """Every figure of the run, or an error naming the first one missing."""
     values = printed(log)
-    names = ["ith_op", "servo", "servo_range", "gain", "d_mean", "d_rms"]
+    names = ["ith_op", "servo", "servo_range", "gain"]
+    names += [f"{kind}{index}" for index in TRANSFER_STEPS for kind in ("d_mean", "d_rms")]
     names += [f"{kind}{index}" for index in range(len(AMPLITUDES)) for kind in ("ro", "ith")]
     missing = [name for name in names if name not in values]
     if missing:
@@ -131,17 +134,22 @@ def parse(log):
 def figures(values, rectified, sink):
     ith = values["ith_op"]
     idle = rectified[0]
-    peak = sine_amplitude(values["d_rms"], values["d_mean"])
-    transfer = (rectified[TRANSFER_STEP] - idle) / peak
+    low, high = TRANSFER_STEPS
+    peaks = [sine_amplitude(values[f"d_rms{index}"], values[f"d_mean{index}"]) for index in TRANSFER_STEPS]
+    if not peaks[1] > peaks[0]:
+        raise MeasureError(f"the copy difference does not grow with the input: {peaks}")
+    transfer = (rectified[high] - rectified[low]) / (peaks[1] - peaks[0])
+    offset = rectified[low] - transfer * peaks[0]
     gain = values["gain"]
     servo, span = values["servo"], values["servo_range"]
     if not span > 0:
         raise MeasureError(f"servo range {span} is not positive")
     return {
-        "threshold_mv": chain_threshold(gain, transfer, ith, idle) * 1e3,
+        "threshold_mv": chain_threshold(gain, transfer, ith, offset) * 1e3,
         "threshold_stepped_mv": threshold(AMPLITUDES, rectified, sum(sink) / len(sink)) * 1e3,
         "bandpass_gain_ua_per_v": gain * 1e6,
         "rect_transfer": transfer,
+        "rect_offset_na": offset * 1e9,
         "ith_na": ith * 1e9,
         "idle_rect_na": idle * 1e9,
         "idle_over_ith": idle / ith,

@@ -14,10 +14,8 @@ XPB3     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XPB4     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB5     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XPSP1    BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 200 nA feed, 160 nA left through the pin
-XPSP2    BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPSN1    BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPSN2    BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPSP     BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 100 nA feed, 70 nA left through the pin
+XPSN     BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 300 nA, three of the units that cancel the output
 XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -57,11 +55,11 @@ XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8    
 * ======================================================================
 
 * The pins sit one hvt Vsg above VSS, which leaves X1 and NI room under them.
-XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8_hvt w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ input node near 1.2 V, 160 nA
-XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8_hvt w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=6     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ input node near 1.2 V, 70 nA
+XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=6     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ low gm/ID for a 3% ratio, NI pole near 2 MHz
-XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ low gm/ID for a 3% ratio, NI pole near 2 MHz
+XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ======================================================================
 * Amplifier and band limit
@@ -69,12 +67,12 @@ XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=15   
 
 * The gate capacitance of the six units on X1 against the input diode's gm sets the
 * band limit. Its gm follows the PTAT bias, so the corner holds over temperature.
-XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, gm/ID near 6 for a 1.5% ratio
-XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
-XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=13    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, gm/ID near 6 for a 1.5% ratio
+XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
+XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ cancels the 1.5 uA output bias, five times XPI
 XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -149,20 +149,74 @@ def test_read_wrdata_bad_input_fails(name):
 def test_threshold_bench_parse_and_figures():
     from fritone import threshold as bench
     log = (CASES / "threshold_log.txt").read_text()
-    rectified, sink = bench.parse(log)
-    assert sink == pytest.approx([29e-9] * 5)
-    result = bench.figures(rectified, sink)
-    assert result["threshold_mv"] == pytest.approx(2.9, rel=1e-3)
+    values, rectified, sink = bench.parse(log)
+    assert sink == pytest.approx([24e-9] * 5)
+    result = bench.figures(values, rectified, sink)
+    assert result["rect_transfer"] == pytest.approx(2.3, rel=1e-4)
+    assert result["rect_offset_na"] == pytest.approx(-2.1, rel=1e-3)
+    assert result["bandpass_gain_ua_per_v"] == pytest.approx(3.5)
+    assert result["threshold_mv"] == pytest.approx(26.1 / (2.3 * 3.5), rel=1e-4)
+    assert result["threshold_stepped_mv"] == pytest.approx(2 + 10 / 11.15, rel=1e-4)
     assert result["idle_rect_na"] == pytest.approx(1.0)
-    assert result["ith_na"] == pytest.approx(29.0)
-    assert result["idle_over_ith"] == pytest.approx(1.0 / 29.0)
+    assert result["ith_na"] == pytest.approx(24.0)
+    assert result["idle_over_ith"] == pytest.approx(1.0 / 24.0)
+    assert result["servo_na"] == pytest.approx(3.0)
+    assert result["servo_margin_low_na"] == pytest.approx(28.0)
+    assert result["servo_margin_high_na"] == pytest.approx(22.0)
 
 
-def test_threshold_bench_missing_measure_fails():
+def test_threshold_bench_servo_margins_follow_its_sign():
     from fritone import threshold as bench
-    log = (CASES / "threshold_log.txt").read_text().replace("ro3 =", "ro3 failed")
+    log = (CASES / "threshold_log.txt").read_text().replace("servo = 3.0", "servo = -3.0")
+    result = bench.figures(*bench.parse(log))
+    assert result["servo_margin_low_na"] == pytest.approx(22.0)
+    assert result["servo_margin_high_na"] == pytest.approx(28.0)
+
+
+@pytest.mark.parametrize("name", ["ro3 =", "gain =", "d_rms3 =", "d_mean1 =", "servo_range ="])
+def test_threshold_bench_missing_measure_fails(name):
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text().replace(name, name[:-2] + " failed")
     with pytest.raises(MeasureError):
         bench.parse(log)
+
+
+def test_threshold_bench_shrinking_difference_fails():
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text().replace("d_rms3 = 9.949874e-09", "d_rms3 = 4.0e-09")
+    with pytest.raises(MeasureError):
+        bench.figures(*bench.parse(log))
+
+
+def test_sine_amplitude_known_answer():
+    from fritone.measure import sine_amplitude
+    time = np.linspace(0, 4e-6, 4001)[:-1]
+    wave = 2e-9 + 10e-9 * np.sin(2 * math.pi * 500e3 * time)
+    rms = math.sqrt(float(np.mean(wave ** 2)))
+    assert sine_amplitude(rms, float(np.mean(wave))) == pytest.approx(10e-9, rel=1e-3)
+    assert sine_amplitude(rms, -float(np.mean(wave))) == pytest.approx(10e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("rms, mean", [(1e-9, 2e-9), (float("nan"), 0.0), (-1e-9, 0.0)])
+def test_sine_amplitude_rejects_bad_input(rms, mean):
+    from fritone.measure import sine_amplitude
+    with pytest.raises(MeasureError):
+        sine_amplitude(rms, mean)
+
+
+def test_chain_threshold_known_answer():
+    from fritone.measure import chain_threshold
+    assert chain_threshold(3.5e-6, 2.3, 24e-9, 1e-9) == pytest.approx(23e-9 / 8.05e-6)
+    assert chain_threshold(7e-6, 2.3, 24e-9, 1e-9) == pytest.approx(23e-9 / 16.1e-6)
+    assert chain_threshold(3.5e-6, 2.3, 24e-9, 30e-9) == 0.0
+
+
+@pytest.mark.parametrize("gain, transfer, sink", [(-3.5e-6, 2.3, 24e-9), (3.5e-6, 0.0, 24e-9),
+                                                  (3.5e-6, 2.3, float("nan"))])
+def test_chain_threshold_rejects_bad_figures(gain, transfer, sink):
+    from fritone.measure import chain_threshold
+    with pytest.raises(MeasureError):
+        chain_threshold(gain, transfer, sink, 0.0)
 
 
 # ----------------------------------------------------------------------
@@ -174,16 +228,19 @@ def test_headroom_finds_nested_devices_and_ranks():
     netlist = (CASES / "headroom_cells.spice").read_text()
     blocks = "Xa vdd 0 in out cell_a\n"
     found = bench.devices(netlist, blocks)
-    assert [name for name, _ in found] == ["xa.xm1", "xa.xsw1", "xa.xinner.xm2"]
+    assert [name for name, _ in found] == ["xa.xm1", "xa.xsw1", "xa.xinner.xm2", "xa.xinner.xm3"]
+    assert found[3][1] == "sky130_fd_pr__pfet_01v8_hvt"
     log = "\n".join([
         "q0_id = 1e-6", "q0_vds = 0.5", "q0_vdsat = 0.1",
         "q1_id = 1e-6", "q1_vds = 0.01", "q1_vdsat = 0.1",
         "q2_id = -2e-6", "q2_vds = -0.3", "q2_vdsat = -0.25",
+        "q3_id = -1e-7", "q3_vds = -0.4", "q3_vdsat = -0.2",
     ])
     ranked = bench.margins(log, found, triode={"xa.xsw1": "switch"})
-    assert [name for _, name in ranked] == ["xa.xinner.xm2", "xa.xm1"]
+    assert [name for _, name in ranked] == ["xa.xinner.xm2", "xa.xinner.xm3", "xa.xm1"]
     assert ranked[0][0] == pytest.approx(0.05)
-    assert ranked[1][0] == pytest.approx(0.4)
+    assert ranked[1][0] == pytest.approx(0.2)
+    assert ranked[2][0] == pytest.approx(0.4)
 
 
 def test_headroom_missing_device_fails():
@@ -252,3 +309,62 @@ def test_printed_takes_echoed_numbers_only():
            "noisy_a = nan(ind)x\n"
            "Circuit: * run at tt, 1.8 v, 27 c\n")
     assert printed(log) == {"sink_a": -1.87e-08}
+
+
+def test_input_density_known_answer():
+    from fritone.noise import input_density
+    frequency = np.logspace(3, 8, 501)
+    noise = np.full_like(frequency, 1e-12)
+    gain = np.full_like(frequency, 4e-6)
+    assert input_density(frequency, noise, gain) == pytest.approx(250e-9)
+    assert input_density(frequency, 2 * noise, gain) == pytest.approx(500e-9)
+
+
+def test_input_density_needs_the_frequency():
+    from fritone.noise import input_density
+    frequency = np.logspace(3, 5, 101)
+    with pytest.raises(MeasureError):
+        input_density(frequency, np.ones_like(frequency), np.ones_like(frequency))
+
+
+# ----------------------------------------------------------------------
+# Noise-wake bench
+# ----------------------------------------------------------------------
+
+def pulses(time, edges, width=1e-6, high=1.8):
+    return np.where(np.any([(time >= t) & (time < t + width) for t in edges], axis=0), high, 0.0)
+
+
+def test_noise_wakes_counted_after_ready_only():
+    from fritone.noise_wakes import count_wakes
+    time = np.linspace(0, 400e-6, 40001)
+    ready = np.where(time > 40e-6, 1.8, 0.0)
+    wake = pulses(time, [20e-6, 100e-6, 250e-6])
+    wakes, covered = count_wakes(time, wake, ready, 1.8)
+    assert wakes == 2
+    assert covered == pytest.approx(360e-6, rel=1e-3)
+
+
+def test_noise_wakes_short_run_fails():
+    from fritone.noise_wakes import count_wakes
+    time = np.linspace(0, 300e-6, 30001)
+    ready = np.where(time > 40e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        count_wakes(time, np.zeros_like(time), ready, 1.8)
+
+
+def test_noise_wakes_without_ready_fails():
+    from fritone.noise_wakes import count_wakes
+    time = np.linspace(0, 400e-6, 40001)
+    with pytest.raises(MeasureError):
+        count_wakes(time, pulses(time, [100e-6]), np.zeros_like(time), 1.8)
+
+
+def test_noise_wakes_top_level_and_kit_cell():
+    from fritone.noise_wakes import kit_cell, top_level
+    text = ".include a.spice\n.subckt fritone A B\nR1 A B 1k\n.ends fritone\n.subckt other C\n.ends other\n"
+    assert top_level(text) == ".subckt fritone A B\nR1 A B 1k\n.ends fritone"
+    with pytest.raises(MeasureError):
+        top_level(text.replace("fritone", "channel"))
+    with pytest.raises(MeasureError):
+        kit_cell(text, "sky130_fd_sc_hd__buf_1")

@@ -8,4 +8,5 @@ C1 OUT VSS 1f
 .ends
 .subckt cell_b VDD D G
 XM2 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 G VDD D VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
