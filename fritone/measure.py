@@ -126,23 +126,6 @@ def sine_amplitude(rms, mean):
     return math.sqrt(2.0 * swing)
 
 
-def chain_threshold(gain, transfer, sink, offset):
-    """Input amplitude at which the rectified mean reaches the sink, from the chain's three figures.
-
-    gain is the copy difference per volt of input at the carrier, and the rectified mean is
-    taken as offset plus transfer times the peak of the copy difference. An offset at or above
-    the sink wakes the channel with no input, which is a threshold of zero.
-    """
-    for name, value in (("gain", gain), ("transfer", transfer), ("sink", sink)):
-        if not math.isfinite(value) or value <= 0:
-            raise MeasureError(f"{name} {value} is not positive")
-    if not math.isfinite(offset):
-        raise MeasureError(f"offset {offset} is not a number")
-    if offset >= sink:
-        return 0.0
-    return (sink - offset) / (transfer * gain)
-
-
 # ----------------------------------------------------------------------
 # Harmonics
 # ----------------------------------------------------------------------

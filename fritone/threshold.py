@@ -9,19 +9,20 @@ to the copy difference at the carrier, and a transient that steps the input thro
 in-band amplitudes for the rectifier's transfer. The rectifier output (RO) and the threshold
 sink (ITH) are held at the integrator's resting voltage and read as currents, and the copy
 currents are read between the biquad and the rectifier. The threshold follows from the three
-figures; the amplitude at which the stepped rectified mean crosses the sink is printed beside
-it as a cross-check. The transfer is the line through two steps that bracket the threshold
-window, because the class-AB rectifier's dead zone bends it near zero.
+figures: the rectifier's transfer, the rectified mean against the peak of the copy difference
+at each step, gives the copy difference at which the mean reaches the threshold current, and
+the band-pass gain refers it to the input. The transfer is kept as a curve because the
+class-AB rectifier's dead zone bends it near zero. The amplitude at which the stepped
+rectified mean crosses the sink is printed beside it as a cross-check.
 """
 import os
 import sys
 from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
-from fritone.measure import MeasureError, chain_threshold, sine_amplitude, threshold
+from fritone.measure import MeasureError, sine_amplitude, threshold
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
-TRANSFER_STEPS = (1, 3)
 FREQUENCY = 500e3
 SETTLE = 60e-6
 STEP = 25e-6
@@ -104,7 +105,7 @@ def deck(header, netlist, vdd, temp):
         measures.append(f"meas tran ith{index} avg i(vith) {span}")
         measures.append(f'echo "ro{index} = $&ro{index}"')
         measures.append(f'echo "ith{index} = $&ith{index}"')
-    for index in TRANSFER_STEPS:
+    for index in range(1, len(AMPLITUDES)):
         start, end = window(index)
         span = f"from={start:.4g} to={end:.4g}"
         measures.append(f"meas tran d_mean{index} avg copy_difference {span}")
@@ -120,7 +121,7 @@ def parse(log):
     """Every figure of the run, or an error naming the first one missing."""
     values = printed(log)
     names = ["ith_op", "servo", "servo_range", "gain"]
-    names += [f"{kind}{index}" for index in TRANSFER_STEPS for kind in ("d_mean", "d_rms")]
+    names += [f"{kind}{index}" for index in range(1, len(AMPLITUDES)) for kind in ("d_mean", "d_rms")]
     names += [f"{kind}{index}" for index in range(len(AMPLITUDES)) for kind in ("ro", "ith")]
     missing = [name for name in names if name not in values]
     if missing:
@@ -131,25 +132,37 @@ def parse(log):
     return values, rectified, sink
 
 
+def slope_at(x, y, at):
+    """Slope of the piecewise-linear y(x) on the segment that holds at."""
+    for k in range(len(x) - 1):
+        if x[k] <= at <= x[k + 1]:
+            return (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    raise MeasureError(f"{at} lies outside {x[0]} to {x[-1]}")
+
+
 def figures(values, rectified, sink):
     ith = values["ith_op"]
     idle = rectified[0]
-    low, high = TRANSFER_STEPS
-    peaks = [sine_amplitude(values[f"d_rms{index}"], values[f"d_mean{index}"]) for index in TRANSFER_STEPS]
-    if not peaks[1] > peaks[0]:
-        raise MeasureError(f"the copy difference does not grow with the input: {peaks}")
-    transfer = (rectified[high] - rectified[low]) / (peaks[1] - peaks[0])
-    offset = rectified[low] - transfer * peaks[0]
     gain = values["gain"]
+    if not gain > 0:
+        raise MeasureError(f"band-pass gain {gain} is not positive")
+
+    # rectified mean against the peak of the copy difference, one point a step
+    peaks = [0.0] + [sine_amplitude(values[f"d_rms{index}"], values[f"d_mean{index}"])
+                     for index in range(1, len(AMPLITUDES))]
+    if any(high <= low for low, high in zip(peaks, peaks[1:])):
+        raise MeasureError(f"the copy difference does not grow with the input: {peaks}")
+    difference = threshold(peaks, rectified, ith)
+
     servo, span = values["servo"], values["servo_range"]
     if not span > 0:
         raise MeasureError(f"servo range {span} is not positive")
     return {
-        "threshold_mv": chain_threshold(gain, transfer, ith, offset) * 1e3,
+        "threshold_mv": difference / gain * 1e3,
         "threshold_stepped_mv": threshold(AMPLITUDES, rectified, sum(sink) / len(sink)) * 1e3,
         "bandpass_gain_ua_per_v": gain * 1e6,
-        "rect_transfer": transfer,
-        "rect_offset_na": offset * 1e9,
+        "rect_transfer": slope_at(peaks, rectified, difference),
+        "threshold_difference_na": difference * 1e9,
         "ith_na": ith * 1e9,
         "idle_rect_na": idle * 1e9,
         "idle_over_ith": idle / ith,

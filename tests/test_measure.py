@@ -152,17 +152,25 @@ def test_threshold_bench_parse_and_figures():
     values, rectified, sink = bench.parse(log)
     assert sink == pytest.approx([24e-9] * 5)
     result = bench.figures(values, rectified, sink)
-    assert result["rect_transfer"] == pytest.approx(2.3, rel=1e-4)
-    assert result["rect_offset_na"] == pytest.approx(-2.1, rel=1e-3)
-    assert result["bandpass_gain_ua_per_v"] == pytest.approx(3.5)
-    assert result["threshold_mv"] == pytest.approx(26.1 / (2.3 * 3.5), rel=1e-4)
+    crossing = 7 + 10 * 3.5 / 11.15
+    assert result["threshold_difference_na"] == pytest.approx(crossing, rel=1e-4)
+    assert result["threshold_mv"] == pytest.approx(crossing / 3.5, rel=1e-4)
+    assert result["rect_transfer"] == pytest.approx(11.15 / 3.5, rel=1e-4)
     assert result["threshold_stepped_mv"] == pytest.approx(2 + 10 / 11.15, rel=1e-4)
+    assert result["bandpass_gain_ua_per_v"] == pytest.approx(3.5)
     assert result["idle_rect_na"] == pytest.approx(1.0)
     assert result["ith_na"] == pytest.approx(24.0)
     assert result["idle_over_ith"] == pytest.approx(1.0 / 24.0)
     assert result["servo_na"] == pytest.approx(3.0)
     assert result["servo_margin_low_na"] == pytest.approx(28.0)
     assert result["servo_margin_high_na"] == pytest.approx(22.0)
+
+
+def test_threshold_bench_scales_with_gain():
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text().replace("gain = 3.5", "gain = 7.0")
+    result = bench.figures(*bench.parse(log))
+    assert result["threshold_mv"] == pytest.approx((7 + 10 * 3.5 / 11.15) / 7.0, rel=1e-4)
 
 
 def test_threshold_bench_servo_margins_follow_its_sign():
@@ -173,7 +181,7 @@ def test_threshold_bench_servo_margins_follow_its_sign():
     assert result["servo_margin_high_na"] == pytest.approx(28.0)
 
 
-@pytest.mark.parametrize("name", ["ro3 =", "gain =", "d_rms3 =", "d_mean1 =", "servo_range ="])
+@pytest.mark.parametrize("name", ["ro3 =", "gain =", "d_rms4 =", "d_mean1 =", "servo_range ="])
 def test_threshold_bench_missing_measure_fails(name):
     from fritone import threshold as bench
     log = (CASES / "threshold_log.txt").read_text().replace(name, name[:-2] + " failed")
@@ -183,7 +191,7 @@ def test_threshold_bench_missing_measure_fails(name):
 
 def test_threshold_bench_shrinking_difference_fails():
     from fritone import threshold as bench
-    log = (CASES / "threshold_log.txt").read_text().replace("d_rms3 = 9.949874e-09", "d_rms3 = 4.0e-09")
+    log = (CASES / "threshold_log.txt").read_text().replace("d_rms3 = 9.949874e-09", "d_rms3 = 5.0e-09")
     with pytest.raises(MeasureError):
         bench.figures(*bench.parse(log))
 
@@ -204,19 +212,13 @@ def test_sine_amplitude_rejects_bad_input(rms, mean):
         sine_amplitude(rms, mean)
 
 
-def test_chain_threshold_known_answer():
-    from fritone.measure import chain_threshold
-    assert chain_threshold(3.5e-6, 2.3, 24e-9, 1e-9) == pytest.approx(23e-9 / 8.05e-6)
-    assert chain_threshold(7e-6, 2.3, 24e-9, 1e-9) == pytest.approx(23e-9 / 16.1e-6)
-    assert chain_threshold(3.5e-6, 2.3, 24e-9, 30e-9) == 0.0
-
-
-@pytest.mark.parametrize("gain, transfer, sink", [(-3.5e-6, 2.3, 24e-9), (3.5e-6, 0.0, 24e-9),
-                                                  (3.5e-6, 2.3, float("nan"))])
-def test_chain_threshold_rejects_bad_figures(gain, transfer, sink):
-    from fritone.measure import chain_threshold
+def test_slope_at_picks_the_segment():
+    from fritone.threshold import slope_at
+    x, y = [0.0, 1.0, 3.0], [0.0, 2.0, 3.0]
+    assert slope_at(x, y, 0.5) == pytest.approx(2.0)
+    assert slope_at(x, y, 2.0) == pytest.approx(0.5)
     with pytest.raises(MeasureError):
-        chain_threshold(gain, transfer, sink, 0.0)
+        slope_at(x, y, 4.0)
 
 
 # ----------------------------------------------------------------------
