@@ -22,7 +22,7 @@ VRHI     rhi    rsrc   0
 RRDY     rhi    ready  1k
 
 * servo frozen for the amplifier's .ac
-Cfreeze  xr.s   0      1f
+Cfreeze  xr.sz   0      1f
 
 Xr       vdd    0      bpp    bpn    ready  ro     ith    vint   ib     fritone_rect
 

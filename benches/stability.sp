@@ -23,7 +23,7 @@ Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 * under a current injected at either one. The sources sit on inner nets.
 Iy      0  xrect.y   dc 0 ac 0
 Ig      0  xrect.gp  dc 0 ac 0
-Is      0  xrect.s   dc 0 ac 0
+Is      0  xrect.sz   dc 0 ac 0
 Ix      0  xrect.x1  dc 0 ac 0
 
 .control
@@ -67,12 +67,12 @@ foreach mode 1 0
 * servo loop
   alter is acmag = 1
   ac dec 40 10 1g
-  let fwd = v(xrect.x1)/v(xrect.s)
+  let fwd = v(xrect.x1)/v(xrect.sz)
   set servo_a = $curplot
   alter is acmag = 0
   alter ix acmag = 1
   ac dec 40 10 1g
-  let loop = -{$servo_a}.fwd*v(xrect.s)/v(xrect.x1)
+  let loop = -{$servo_a}.fwd*v(xrect.sz)/v(xrect.x1)
   let loop_mag = mag(loop)
   let loop_ph = 180/pi*cph(loop)
   meas ac servo_fc when loop_mag=1 fall=last

@@ -14,12 +14,12 @@ XPB3     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XPB4     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB5     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XPSP     BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 100 nA feed, 70 nA left through the pin
-XPSN     BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPSP     BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 100 nA feed, 70 nA left through the pin
+XPSN     BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 300 nA, three of the units that cancel the output
-XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPI3     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 300 nA, three of the units that cancel the output
+XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPI3     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
 XPRF1    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF2    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF3    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -48,7 +48,7 @@ XNA1     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8    
 XNA2     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNA3     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNA4     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ======================================================================
 * Copy difference
@@ -74,27 +74,27 @@ XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15   
 XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ cancels the 1.5 uA output bias, five times XPI
-XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN3    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN4    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN5    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN6    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN7    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN8    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN9    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN10   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN11   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN12   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN13   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN14   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cancels the 1.5 uA output bias, five times XPI
+XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN3    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN4    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN5    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN6    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN7    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN8    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN9    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN10   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN11   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN12   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN13   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN14   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ======================================================================
 * Servo
 * ======================================================================
 
-XSA      X1     S      ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair
+XSA      X1     SZ     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair
 XSB      SL     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
 XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -112,9 +112,7 @@ XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1    
 XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
 
-* The resistor adds a zero near 500 kHz, about 15 degrees of phase for the fast servo.
-XRZ      S      SZ     VSS    sky130_fd_pr__res_high_po_0p35  l=110
-XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, slow crossover near 20 kHz
 
 * ======================================================================
 * Conveyor
@@ -188,10 +186,10 @@ XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7  
 
 * The output is a long device, four to ten times weaker than the diode.
 XKND     KN     KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ small, for a sense pole above 150 kHz at rest
-XKNO     S      KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=2     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XKNO     SZ     KN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=2     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 XKPD     KP     KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2.5   l=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58    $ wide to balance the lvt output against XKNO
-XKPO     S      KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=5     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XKPO     SZ     KP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=5     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 * ======================================================================
 * Threshold sink
@@ -215,31 +213,30 @@ XRST     VINT   READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with the perimeter
 
 * wire loads
-Cw_X1      X1     VSS 13f
-Cw_NREF    NREF   VSS 12f
-Cw_PA      PA     VSS 22f
-Cw_NTH     NTH    VSS 8f
+Cw_X1      X1     VSS 14f
+Cw_NREF    NREF   VSS 17f
+Cw_PA      PA     VSS 26f
+Cw_NTH     NTH    VSS 11f
 Cw_GN      GN     VSS 11f
-Cw_GP      GP     VSS 16f
+Cw_GP      GP     VSS 11f
 Cw_NI      NI     VSS 4f
-Cw_Y       Y      VSS 26f
+Cw_Y       Y      VSS 36f
 Cw_SL      SL     VSS 4f
 Cw_ST      ST     VSS 4f
-Cw_S       S      VSS 6f
-Cw_SZ      SZ     VSS 5f
+Cw_SZ      SZ     VSS 6f
 Cw_SR      SR     VSS 4f
-Cw_SC      SC     VSS 5f
-Cw_SG      SG     VSS 5f
+Cw_SC      SC     VSS 4f
+Cw_SG      SG     VSS 4f
 Cw_GM      GM     VSS 3f
 Cw_FN      FN     VSS 7f
 Cw_FP      FP     VSS 7f
-Cw_GX      GX     VSS 9f
-Cw_GB      GB     VSS 10f
+Cw_GX      GX     VSS 8f
+Cw_GB      GB     VSS 9f
 Cw_DN      DN     VSS 4f
 Cw_DP      DP     VSS 4f
-Cw_READYB  READYB VSS 6f
+Cw_READYB  READYB VSS 5f
 Cw_RN1     RN1    VSS 3f
-Cw_VBP     VBP    VSS 5f
+Cw_VBP     VBP    VSS 6f
 Cw_PC      PC     VSS 3f
 Cw_VBN     VBN    VSS 4f
 Cw_DQ      DQ     VSS 4f
