@@ -14,12 +14,12 @@ XPB3     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XPB4     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPB5     IB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XPSP     BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 100 nA feed, 70 nA left through the pin
-XPSN     BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPSP     BPP    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA feed, 70 nA left through the pin
+XPSN     BPN    PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 300 nA, three of the units that cancel the output
-XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XPI3     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPI1     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 300 nA, three of the units that cancel the output
+XPI2     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI3     X1     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF1    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF2    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF3    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -48,7 +48,7 @@ XNA1     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8    
 XNA2     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNA3     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XNA4     PA     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA unit, long for low gm/ID: matching and noise
 
 * ======================================================================
 * Copy difference
@@ -74,21 +74,21 @@ XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15   
 XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cancels the 1.5 uA output bias, five times XPI
-XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN3    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN4    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN5    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN6    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN7    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN8    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN9    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN10   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN11   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN12   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN13   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN14   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
-XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ cancels the 1.5 uA output bias, five times XPI
+XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN3    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN4    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN5    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN6    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN7    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN8    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN9    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN10   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN11   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN12   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN13   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN14   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ======================================================================
 * Servo
