@@ -55,7 +55,7 @@ XPAD     PA     PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20   
 * ======================================================================
 
 * The pins sit one hvt Vsg above VSS, which leaves X1 and NI room under them.
-XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=6     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ input node near 1.2 V, 70 nA
+XCP      X1     VSS    BPP    BPP    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=6     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ input node at 1.07 to 1.18 V over the corners, 70 nA
 XCN      NI     VSS    BPN    BPN    sky130_fd_pr__pfet_01v8_hvt w=0.42  l=6     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 XNID     NI     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ low gm/ID for a 3% ratio, NI pole near 2 MHz

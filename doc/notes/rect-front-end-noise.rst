@@ -19,3 +19,38 @@ and the second stage with its cancel sink 20 nA, so the front end alone cannot
 bring the ratio to a quarter. The servo's input needs filtering, its pair less
 current or degeneration, and the second stage less noise, without giving up
 XA1's area or the gain matching.
+
+The revised path (the architecture, Sections 3 and 4) amplifies the copy difference by 5
+instead of 25, ends in a first-order band limit near 1.2 MHz at the input of the gain
+mirror, and runs the servo from a 25 nA tail instead of 95 nA. The idle_noise bench
+(schematic, an estimate) gives the figures below with the revised core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise at the rectifier input (nA rms)
+     - Input density at 500 kHz (nV per root hertz)
+     - Idle with noise over I_th
+   * - tt
+     - 9.06
+     - 218
+     - 0.059
+   * - ss_cold
+     - 8.26
+     - 217
+     - 0.007
+   * - ff_hot
+     - 11.46
+     - 236
+     - 0.247
+
+At ff_hot the row holds by a small margin, because the class-AB followers there idle at
+2.2 nA (see the note on the idle rectified current at ff_hot) and so pass the noise without a
+dead zone. In band, the .noise contributions at ff_hot split about evenly between the
+rectifier path (the gain mirror's input diode 11%, the copy-difference mirror 16% and the
+input bias 8% of the power) and the biquad core. Above the band limit the 1.5 uA cancel
+sources and the gain mirror's outputs set a floor that the white-equivalent bandwidth of 9.2
+MHz carries. Moving the cancel and bias units from w=4 l=16 (gm/ID near 14) to w=1 l=20 (near
+8) cut the ff_hot noise to 10.75 nA rms but the ratio only to 0.245, since the quiescent part
+does not change.

@@ -10,3 +10,11 @@ The threshold sink was cut from 29 nA to 18.7 nA (output units of W 1.45 um
 against a seven-unit diode), which gives about 2.9 mV at tt. The integrator's
 constant C_int V_trip / I_th grows to 13 us, so a 5 mV burst wakes later than
 the 14 us of that section.
+
+With the revised core (band-pass gain 3.5 uA/V at tt) and the gain-5 amplifier, a 30 nA
+threshold sink put the threshold at 3.48 mV at tt (threshold bench, schematic). The
+rectifier delivers about 80% of the rectified input to RO, because the servo's sense
+followers take the rest, and the band limit costs only 5% at 500 kHz, so the chain of the
+Fritone architecture (Section 4) reaches 23 nA of rectified mean at 2.9 mV instead of 30 nA.
+The sink is now 2 of 5 units of 60 nA, 22.8 nA at tt, which gives 2.92 mV at tt, 2.96 mV at
+ss_cold and 3.05 mV at ff_hot. C_int V_trip / I_th is then 10.5 us at tt.
