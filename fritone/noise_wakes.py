@@ -13,6 +13,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from fritone.channel import blocks, reference_current, simulate
 from fritone.measure import MeasureError, read_wrdata, rising_edges
 from fritone.noise import HOLD, NODE, SPECTRUM, noise_current
@@ -44,9 +46,9 @@ Gnoise  0  xdut.{node}  unit 0  {sigma}
 
 .tran {step} {stop} 0 {step}
 .control
-save v(wake) v(xdut.ready)
+save v(wake) v(xdut.ready) v(xdut.vint)
 run
-wrdata idle.txt v(wake) v(xdut.ready)
+wrdata idle.txt v(wake) v(xdut.ready) v(xdut.vint)
 .endc
 .end
 """
@@ -67,8 +69,9 @@ def kit_cell(text, name):
     return match.group(0)
 
 
-def count_wakes(time, wake, ready, vdd, idle=IDLE_AFTER_READY):
-    """WAKE pulses after ready, and the idle time after ready that the run covered."""
+def count_wakes(time, wake, ready, integrator, vdd, idle=IDLE_AFTER_READY):
+    """WAKE pulses after ready, the idle time after ready that the run covered and the
+    integrator's highest level in it."""
     level = LOGIC_HIGH * vdd
     ready_edges = rising_edges(time, ready, level)
     if not ready_edges:
@@ -76,7 +79,9 @@ def count_wakes(time, wake, ready, vdd, idle=IDLE_AFTER_READY):
     covered = time[-1] - ready_edges[0]
     if covered < idle * (1 - 1e-6):
         raise MeasureError(f"the run covers {covered * 1e6:.4g} us after ready, under {idle * 1e6:g} us")
-    return len(rising_edges(time, wake, level, start=ready_edges[0])), covered
+    after = np.asarray(time) >= ready_edges[0]
+    peak = float(np.max(np.asarray(integrator)[after]))
+    return len(rising_edges(time, wake, level, start=ready_edges[0])), covered, peak
 
 
 def main():
@@ -100,13 +105,14 @@ def main():
             top=top_level(Path("spice/fritone.spice").read_text()),
             load=kit_cell(library.read_text(), "sky130_fd_sc_hd__buf_1"), vdd=vdd, node=NODE,
             step=f"{step:.4g}", sigma=f"{sigma:.4g}", stop=f"{READY_BY + IDLE_AFTER_READY:.4g}"))
-        time, (wake, ready) = read_wrdata(folder / "idle.txt", 2)
-        wakes, covered = count_wakes(time, wake, ready, vdd)
+        time, (wake, ready, integrator) = read_wrdata(folder / "idle.txt", 3)
+        wakes, covered, peak = count_wakes(time, wake, ready, integrator, vdd)
     except MeasureError as error:
         sys.exit(f"noise_wakes: {error}")
 
     print(f"note: {sigma * 1e9:.3g} nA rms injected over {bandwidth / 1e6:.3g} MHz, an estimate")
     print(f"idle_after_ready_us = {covered * 1e6:.4g}")
+    print(f"integrator_peak_mv = {peak * 1e3:.4g}")
     print(f"wakes = {wakes}")
 
 

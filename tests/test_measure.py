@@ -342,9 +342,11 @@ def test_noise_wakes_counted_after_ready_only():
     time = np.linspace(0, 400e-6, 40001)
     ready = np.where(time > 40e-6, 1.8, 0.0)
     wake = pulses(time, [20e-6, 100e-6, 250e-6])
-    wakes, covered = count_wakes(time, wake, ready, 1.8)
+    integrator = np.where(time < 40e-6, 0.5, 0.1 * time / 400e-6)
+    wakes, covered, peak = count_wakes(time, wake, ready, integrator, 1.8)
     assert wakes == 2
     assert covered == pytest.approx(360e-6, rel=1e-3)
+    assert peak == pytest.approx(0.1)
 
 
 def test_noise_wakes_short_run_fails():
@@ -352,14 +354,14 @@ def test_noise_wakes_short_run_fails():
     time = np.linspace(0, 300e-6, 30001)
     ready = np.where(time > 40e-6, 1.8, 0.0)
     with pytest.raises(MeasureError):
-        count_wakes(time, np.zeros_like(time), ready, 1.8)
+        count_wakes(time, np.zeros_like(time), ready, np.zeros_like(time), 1.8)
 
 
 def test_noise_wakes_without_ready_fails():
     from fritone.noise_wakes import count_wakes
     time = np.linspace(0, 400e-6, 40001)
     with pytest.raises(MeasureError):
-        count_wakes(time, pulses(time, [100e-6]), np.zeros_like(time), 1.8)
+        count_wakes(time, pulses(time, [100e-6]), np.zeros_like(time), np.zeros_like(time), 1.8)
 
 
 def test_noise_wakes_top_level_and_kit_cell():
