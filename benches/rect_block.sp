@@ -44,7 +44,7 @@ echo "idd_op_ua = $&idd_op_ua"
 * headroom
 let least_headroom = 10
 set least_device = none
-foreach dev xpsp xpsn xpi1 xpi2 xpi3 xprf1 xprf2 xprf3 xprf4 xprf5 xpth1 xpth2 xpth3 xpa1
+foreach dev xpsp xpsn xpi1 xpi2 xpi3 xprf1 xprf2 xprf3 xprf4 xprf5 xpth1 xpth5 xpa1
   let margin = @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xr.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   if margin < least_headroom
     let least_headroom = margin

@@ -25,9 +25,11 @@ XPRF2    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10   
 XPRF3    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF4    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPRF5    NREF   IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPTH1    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 60 nA into the threshold diode
+XPTH1    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 100 nA into the threshold diode
 XPTH2    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPTH3    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH4    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPTH5    NTH    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPA1     GN     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 10 nA through the stack
 XPG1     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ the rest of the 130 nA in XCA bypasses the stack
 XPG2     GB     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -200,7 +202,10 @@ XTD2     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20   
 XTD3     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD4     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 5 units of 60 nA, 24 nA for a 2.9 mV threshold at tt
+XTD6     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD7     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTD8     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 8 units of 100 nA, near 24 nA for a 2.9 mV threshold at tt
 XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
@@ -216,7 +221,7 @@ XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with 
 Cw_X1      X1     VSS 14f
 Cw_NREF    NREF   VSS 17f
 Cw_PA      PA     VSS 26f
-Cw_NTH     NTH    VSS 11f
+Cw_NTH     NTH    VSS 16f
 Cw_GN      GN     VSS 11f
 Cw_GP      GP     VSS 11f
 Cw_NI      NI     VSS 4f
