@@ -13,3 +13,7 @@ smaller bias allows smaller devices that match worse.
 
 The feeds were cut to 100 nA (70 nA through the pins) and the amplifier line was built from
 larger units, which brought rect_block to a sigma of 6.1 nA over 12 samples.
+With the newest core and 2 of 8 threshold units, 40 samples at tt (threshold bench,
+schematic) put the servo's output between -17.0 and +17.2 nA with a sigma of 7.1 nA, so the
+least margin to a rail was 6.0 nA and every sample idled under 1.6 nA. The range is 3.5
+sigma of the offset, against the 5 sigma that the architecture assumed for the copies alone.

@@ -16,5 +16,7 @@ threshold sink put the threshold at 3.48 mV at tt (threshold bench, schematic). 
 rectifier delivers about 80% of the rectified input to RO, because the servo's sense
 followers take the rest, and the band limit costs only 5% at 500 kHz, so the chain of the
 Fritone architecture (Section 4) reaches 23 nA of rectified mean at 2.9 mV instead of 30 nA.
-The sink is now 2 of 5 units of 60 nA, 22.8 nA at tt, which gives 2.92 mV at tt, 2.96 mV at
-ss_cold and 3.05 mV at ff_hot. C_int V_trip / I_th is then 10.5 us at tt.
+A sink of 2 of 5 units of 60 nA (22.8 nA at tt) gave 2.92 mV at tt. The core's band-pass
+gain then rose to 3.8 uA/V at tt, which moved the threshold to 2.76 mV, and the sink is now 2
+of 8 units of 100 nA, 23.8 nA at tt. That gives 2.82 mV at tt, 2.88 mV at ss_cold and 2.89 mV
+at ff_hot, and C_int V_trip / I_th is 10.1 us at tt.
