@@ -3,17 +3,12 @@
 # ----------------------------------------------------------------------
 """Threshold bench: one ngspice run per sample on the channel's analog path.
 
-The run holds one mismatch draw for three short benches: an operating point for the
-threshold current and the servo's output, an .ac point for the band-pass gain from the input
-to the copy difference at the carrier, and a transient that steps the input through a few
-in-band amplitudes for the rectifier's transfer. The rectifier output (RO) and the threshold
-sink (ITH) are held at the integrator's resting voltage and read as currents, and the copy
-currents are read between the biquad and the rectifier. The threshold follows from the three
-figures: the rectifier's transfer, the rectified mean against the peak of the copy difference
-at each step, gives the copy difference at which the mean reaches the threshold current, and
-the band-pass gain refers it to the input. The transfer is kept as a curve because the
-class-AB rectifier's dead zone bends it near zero. The amplitude at which the stepped
-rectified mean crosses the sink is printed beside it as a cross-check.
+One mismatch draw serves an operating point (threshold current, servo output), an .ac point
+(band-pass gain to the copy difference at the carrier) and a stepped-amplitude transient
+(rectifier transfer). RO and ITH are held at the integrator's resting voltage and read as
+currents. The transfer is kept as a curve of rectified mean against the peak copy difference,
+because the class-AB rectifier's dead zone bends it near zero. The stepped-amplitude
+threshold is printed beside the computed one as a cross-check.
 """
 import os
 import sys
