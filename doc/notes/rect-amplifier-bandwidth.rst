@@ -7,5 +7,6 @@ tt and 1.01 MHz at ss_cold in rect_block (schematic), at the lower end of the 1 
 range. At l=13 it gave 1.20 to 1.33 MHz, but X1 sat at 0.82 to 0.86 V, which left the input
 pins 66 to 89 mV over Vdsat at ff_hot. The mirror moved to nfet_01v8_lvt, which lowers X1 by
 about 0.1 V and matches better for the area. At l=13 the pole reached 1.51 MHz at ff_hot,
-and at l=15 it is 1.17 MHz (ss_cold), 1.24 MHz (tt) and 1.28 MHz (ff_hot), with the gain at
-500 kHz 0.35 to 0.49 dB under its peak.
+and at l=15 it was 1.17 to 1.28 MHz. With the final bias units it is 1.15 MHz (ss_cold),
+1.22 MHz (tt) and 1.27 MHz (ff_hot), with the gain at 500 kHz 0.43 to 0.62 dB under its
+peak.
