@@ -54,3 +54,12 @@ sources and the gain mirror's outputs set a floor that the white-equivalent band
 MHz carries. Moving the cancel and bias units from w=4 l=16 (gm/ID near 14) to w=1 l=20 (near
 8) cut the ff_hot noise to 10.75 nA rms but the ratio only to 0.245, since the quiescent part
 does not change.
+
+With the newest core the bench gives 0.053 at tt, 0.011 at ss_cold and 0.235 at ff_hot, with
+input densities of 187, 186 and 200 nV per root hertz (estimates). Above 5 MHz the gain
+mirror's outputs and the cancel sources give 50% and 34% of the noise power at the rectifier
+input, but the conveyor hardly follows that part: units of w=0.42 l=20 on the amplifier line
+(gm/ID near 5.5) cut the ff_hot noise from 10.7 to 10.3 nA rms and the ratio only from 0.235
+to 0.233, and left the feeds 95 mV over Vdsat at ss_cold, so they were not kept. The ff_hot
+figure is set by the followers' 2.2 nA of quiescent current and the in-band noise, which the
+core and the rectifier path share about equally.
