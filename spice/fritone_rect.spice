@@ -121,10 +121,10 @@ XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, slow c
 * ======================================================================
 
 XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.1 to 0.4 nA per unit at rest
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.05 to 0.8 nA per unit at rest over the corners
 XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
 
-XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, 15 nA peak each at 4 nA of input
+XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 8 nA peak at the threshold
 XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFN3     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFN4     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -137,7 +137,7 @@ XFP5     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1    
 
 * While READY is low the main followers are cut off, so the whole signed
 * current runs through the sense followers, and 120 nA more stack current
-* speeds the conveyor and the sense nodes. The servo then runs about seven
+* speeds the conveyor and the sense nodes. The servo then runs about six
 * times faster and slews its node with the full range of the conveyor. XGS
 * sinks the bypass of XCA at the same time, so that XCA carries about 130 nA
 * in both modes and Y and the servo's null do not move when READY rises.
