@@ -17,3 +17,9 @@ With the newest core and 2 of 8 threshold units, 40 samples at tt (threshold ben
 schematic) put the servo's output between -17.0 and +17.2 nA with a sigma of 7.1 nA, so the
 least margin to a rail was 6.0 nA and every sample idled under 1.6 nA. The range is 3.5
 sigma of the offset, against the 5 sigma that the architecture assumed for the copies alone.
+
+Feeds of 60 nA from the IB units (30 nA through the pins) with a shorter copy-difference
+mirror (w=0.42 l=6) would have cut the feed and mirror offsets by about a third, but
+rect_block put the band limit at 1.00 MHz at ss_cold, because the mirror's pole fell with its
+current, and the pins sat at 0.97 V at ff_hot, which takes headroom from the biquad's copies.
+It was not kept.
