@@ -9,8 +9,8 @@ VDD      vdd    0      {vdd}
 Bib      ib     0      I=100n*(temper+273.15)/300.15
 
 * stand-in copies
-IBP      bpp    0      DC 40.5n SIN(40.5n 0 500k) AC 0.5
-IBN      bpn    0      DC 40n   SIN(40n   0 500k 0 0 180) AC 0.5 180
+IBP      bpp    0      DC 29.5n SIN(29.5n 0 500k) AC 0.5
+IBN      bpn    0      DC 29n   SIN(29n   0 500k 0 0 180) AC 0.5 180
 
 * measurement pins
 VRO      ro     0      0.15
@@ -144,27 +144,27 @@ alter vrhi dc = 0
 save i(vro) i(vdd)
 foreach case 1 2 3 4
   if $case = 1
-    let offset = 40.5n
+    let offset = 29.5n
     let amp = 5.2n
     set label = ro_5n2_na
   end
   if $case = 2
-    let offset = 40.5n
+    let offset = 29.5n
     let amp = 9n
     set label = ro_9n_na
   end
   if $case = 3
-    let offset = 40.5n
+    let offset = 29.5n
     let amp = 0
     set label = ro_idle_na
   end
   if $case = 4
-    let offset = 41n
+    let offset = 30n
     let amp = 0
     set label = ro_idle_1n_offset_na
   end
   alter @ibp[sin] = [ $&offset $&amp 500k ]
-  alter @ibn[sin] = [ 40n $&amp 500k 0 0 180 ]
+  alter @ibn[sin] = [ 29n $&amp 500k 0 0 180 ]
   tran 10n 50u 0 20n
   meas tran ro_mean avg i(vro) from=40u to=50u
   meas tran idd_mean avg i(vdd) from=40u to=50u
