@@ -116,6 +116,16 @@ def threshold(amplitudes, rectified, sink):
     raise MeasureError(f"rectified current {rectified.tolist()} never reaches {sink}")
 
 
+def sine_amplitude(rms, mean):
+    """Peak amplitude of a sinusoid riding on a mean, from its rms over whole periods."""
+    if not (math.isfinite(rms) and math.isfinite(mean)) or rms < 0:
+        raise MeasureError(f"rms {rms} and mean {mean} are not a measurement")
+    swing = rms * rms - mean * mean
+    if swing <= 0:
+        raise MeasureError(f"rms {rms} holds no swing about the mean {mean}")
+    return math.sqrt(2.0 * swing)
+
+
 # ----------------------------------------------------------------------
 # Harmonics
 # ----------------------------------------------------------------------
