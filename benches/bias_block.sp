@@ -53,6 +53,18 @@ Vs_bq    bq3    0  1.0
 Vs_rect  rect3  0  1.0
 Vs_cmp   cmp3   0  1.0
 
+* ----------------------------------------------------------------------
+* Instance for the bias-valid level on a supply ramp with EN high
+* ----------------------------------------------------------------------
+VDD4     vdd4    0  pwl(0 0 100u {vdd})
+Ren4     vdd4    en4  1k
+Bref4    iref4   0  I = 500n*(temper+273.15)/300.15*v(en4)/{vdd}*(1 - exp(-max(v(iref4), 0)/50m))
+X4       vdd4  0  iref4  en4  gm4  bq4  rect4  cmp4  vtrip4  valid4  fritone_bias
+Vr_gm    gm4    0  0.5
+Vr_bq    bq4    0  0.5
+Vr_rect  rect4  0  0.5
+Vr_cmp   cmp4   0  0.5
+
 * Trapezoidal integration rang on the nanoampere outputs and misread them by 9%.
 .option method=gear
 
@@ -214,5 +226,11 @@ let lim = 0.99*ib_final
 meas tran t_settle when i(Vs_gm)=lim fall=last
 let settle = (t_settle - 2u)*1e6
 echo "settle_us = $&settle"
+
+* bias-valid level on the 100 us ramp
+tran 100n 110u
+meas tran t_valid when v(valid4)=0.9 rise=1 td=5u
+meas tran valid_vdd_v find v(vdd4) at=t_valid
+echo "valid_vdd_v = $&valid_vdd_v"
 .endc
 .end

@@ -97,13 +97,13 @@ Xlvl7     level6       enable_b  VDD    VDD  sky130_fd_pr__pfet_01v8  w=1     l=
 Xlvln     level_sense  ngate     VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=20   ad=0.29   as=0.29   pd=2.58   ps=2.58
 Xlvloff   level_sense  enable_b  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42
 
-* NAND and buffer
+* NAND and buffer, half-micron channels against leakage at ff_hot
 Xvnand1p  valid_b      valid_sense  VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xvnand2p  valid_b      level_sense  VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xvnand1n  valid_b      valid_sense  valid_n  VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
 Xvnand2n  valid_n      level_sense  VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42
-Xvbufp    VALID        valid_b      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
-Xvbufn    VALID        valid_b      VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+Xvbufp    VALID        valid_b      VDD      VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.5   ad=0.244  as=0.244  pd=2.26  ps=2.26
+Xvbufn    VALID        valid_b      VSS      VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------
 * Power-down clamps
