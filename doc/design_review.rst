@@ -166,3 +166,121 @@ simulation was run for it, because its part is not built.
      - Not built yet. The layout and that configuration stand in the pending
        list, and f0, q and wake_corners are printed as met on the schematic
        until then.
+
+3 Findings on the first cut
+===========================
+
+The first transistor cut was read netlist by netlist against its full run. The
+revised channel answers each finding below. Results are from the full
+``make check`` run named in the README, with the biquad core extracted from
+its layout wherever a whole-channel bench runs, unless the entry names another
+run. Every noise figure is an estimate from .noise, because ngspice's devices
+make no noise in a transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and result
+   * - F1
+     - 37.8 nA rms of noise reached the rectifier at tt against a 29 nA
+       peak signal at threshold, 1.3 uV per root hertz at the input, so
+       the channel would wake on its own noise while every noiseless
+       transient passed.
+     - high
+     - Copy ratio near 1 with 4 um2 copies, Gm of 17.9 uS a side, an
+       amplifier gain of 5 whose input pole is the 1 to 1.5 MHz band
+       limit, a servo of plus or minus 25 nA from a PTAT unit.
+     - ``idle_noise`` 0.054, 0.010 and 0.232 of I_th at tt, ss_cold and
+       ff_hot against 0.25. Input-referred density at 500 kHz 191, 195 and
+       201 nV per root hertz. ``noise_wakes``: no WAKE pulse in 335 us of
+       noisy idle after ready at any corner (integrator peak 9.9 mV at
+       ff_hot against a 300 mV trip).
+   * - F2
+     - threshold_sigma met 0.12 by 0.001, and 2 of 40 samples left the
+       threshold window.
+     - high
+     - Larger copies at k near 1, amplifier gain of 5 in long 100 nA
+       units, threshold sink from two of eight 100 nA units.
+     - ``threshold_sigma`` 0.048 over 40 samples at tt, so the 0.06
+       stretch row is met too. Every sample lies in 2.53 to 3.22 mV. The
+       bench prints each sample's band-pass gain (sigma 0.15 uA/V on
+       3.55), rectifier transfer and I_th, and the stepped-amplitude
+       threshold beside the computed one (2.97 against 2.95 mV at tt).
+   * - F3
+     - hd2 was taken on the copy difference, which cancels the second
+       harmonic of matched halves, so its 112.8 dB was the simulator's
+       floor.
+     - low
+     - Each band-pass output is judged alone and the worse one is the
+       figure.
+     - ``hd2`` 14.1 dB at tt (15.4 dB at the other copy), extracted core,
+       against the 40 dB stretch goal, which is missed. Each copy carries
+       24 nA of DC and the 10 mV tone swings it by some 18 nA.
+   * - F4
+     - The core halves and the servo can rest away from their operating
+       point, and no bench ramped the supply with EN high.
+     - medium
+     - Start-up helper per half, servo clamp until ready, and the
+       bias-valid level of R19.
+     - ``startup``: no loop more than 50 mV from its settled level 50 us
+       after a 1 us or a 100 us ramp, at every corner.
+
+4 Review of the revised plan
+============================
+
+One more reading of the revised plan against the first cut's figures found
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and result
+   * - R17
+     - M2 in moderate inversion for matching leaves M1 about 0.05 V of Vds
+       at ss_cold, and Q falls near 0.5.
+     - high
+     - M2 and its copies stay in weak inversion (gm/ID near 26) and match
+       by area, with M3 on lvt devices to lower T and n.
+     - Row ``follower_vds``: the headroom bench finds M1 of each half by
+       its terminals in the extracted core, least Vds 266 mV at ss_cold
+       and 297 mV at ff with 1.62 V and 70 C. ``q`` 1.29 to 1.35 at every
+       corner and 1.30 and 1.35 at the two crossings.
+   * - R18
+     - With k near 1 the offset of d has a sigma of 4 to 5 nA, so a servo
+       range of plus or minus 10 nA rails in some samples.
+     - high
+     - Servo range of plus or minus 25 nA from one 25 nA PTAT unit.
+     - ``threshold`` prints each sample's servo output and its margin to
+       both ends: outputs from -13.8 to +20.0 nA over 40 samples at tt,
+       least margin 4.7 nA. ``idle_rect`` at most 0.197 of I_th.
+   * - R19
+     - With EN high through a supply ramp the flip-flops are never reset,
+       so ready can rise on the first clock edge before the comparator is
+       biased.
+     - medium
+     - fritone_bias gives a bias-valid level that needs both the mirrored
+       current and the supply, and the sequencer's flip-flops stay cleared
+       unless EN and bias-valid are both high.
+     - ``power_up`` counts flags over ramps of 1 us and 100 us with EN
+       high and no input: none at any corner. ``bias_block`` puts VALID's
+       rise at 1.18, 1.34 and 1.10 V of supply at tt, ss_cold and ff_hot.
+       The logic bench of the bias-valid clear is not built yet.
+   * - R20
+     - The signal table took beta as 0.5 and left out the band limit's
+       loss, so A_th came to 4.1 mV at tt.
+     - medium
+     - Chain sized from the measured band-pass gain and rectifier
+       transfer, threshold sink set on the whole channel.
+     - ``threshold_window`` 2.95, 3.08 and 2.97 mV at tt, ss_cold and
+       ff_hot. ``wake_5mv`` 24.5 us at tt, ``enable_to_valid`` at most
+       83.2 us.

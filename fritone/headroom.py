@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """Headroom bench: operating point of the analog blocks, Vds - Vdsat of every MOSFET.
 
-The integrator node is held at 0.25 V, just under the comparator's falling trip, where the
+The integrator node is held 50 mV under VTRIP, just under the comparator's falling trip, where the
 integrator's current balance decides the threshold. Diode-connected devices, devices that
 carry under 100 pA (off switches and the idle side of logic) and the devices listed in
 TRIODE, which work below saturation by design, are left out. Every other device must be
@@ -29,7 +29,9 @@ Vready  ready   0  {vdd}
 Iref    iref    0  {iref}
 Vinp    inp     0  0.3
 Vinn    inn     0  0.3
-Vint    vint    0  0.25
+* VTRIP follows the poly resistor's corner, so the hold follows VTRIP
+Eint    vint    below  vtrip  0  1
+Vbelow  below   0      -0.05
 
 {blocks}
 .op
