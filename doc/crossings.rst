@@ -145,6 +145,7 @@ integrator sits near VTRIP when the threshold is decided, and the headroom
 bench finds 145 mV or more there.
 
 One mismatch sample (14) at ff_high_rc rectifies 0.276 of I_th with no input,
-against 0.25. The same sample gives 0.197 at tt. The servo's residual and the
-class-AB rectifier's idle current both rise at the fast hot corner, and the
-case is listed in the pending list.
+against 0.25. The same sample gives 0.197 at tt, the worst of the 40 there.
+With nominal devices the idle rectified current rises from 0.3 nA at tt to
+3.9 nA at ff_hot, and this sample's offset adds to it. The case is listed in
+the pending list.
