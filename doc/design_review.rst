@@ -8,9 +8,9 @@ Fritone design review
 The plan of the channel was broken by reviewers who had no part in it, working
 by hand from the requirements and the kit's model cards. Each finding below
 keeps its failing case, its severity, the change made and the test or run
-that covers it. Results are from the schematic, in the full ``make check``
-run named in the README, unless the entry names a block bench. Block benches
-are run while designing and are not part of CI.
+that covers it. Results are from the full ``make check`` run named in the
+README, with the biquad core extracted, unless the entry names a block bench.
+Block benches are run while designing and are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -28,64 +28,67 @@ are run while designing and are not part of CI.
      - Sized from the full polynomial with the node capacitances, Cx and
        the conductance at m. The kit gave gm2 of 1.58 uS, so I2 is 2/3 of
        IB and g3e/gm2 is 12.2.
-     - ``biquad_ac`` q at every corner and both crossings, 1.42 to 1.45.
-       ``biquad_block`` prints the closed-form Q from measured gm1, gm2 and
-       gm3 beside the measured one (1.444 against 1.437 at tt). The model's
-       Q is not built yet.
+     - ``q`` 1.294 to 1.354 at every corner and 1.302 and 1.345 at the two
+       crossings, extracted core. ``biquad_block`` prints the closed-form Q
+       from measured gm1, gm2, gm3, Cx and the conductance at m beside the
+       measured one (schematic, within 3%). The model's Q is not built yet.
    * - R2
      - Copy DC mismatch after the gain reached the rectifier near I_th, so
        about 15% of samples woke with no input.
      - high
      - Copies cross-connected, a servo nulls the DC of d, then the gain.
      - ``threshold`` prints idle_over_ith for 40 samples at tt, at most
-       0.18 against 0.25 (row ``idle_rect``). A separate no-input wake count
-       per sample is not built. The no-input runs of ``power_up`` cover
-       the whole channel.
+       0.197 against 0.25 (row ``idle_rect``). A separate no-input wake count
+       per sample is not built. The no-input runs of ``power_up`` and
+       ``noise_wakes`` give no flag at any corner.
    * - R3
      - Gain mirrors at 35 to 60 nA had their pole at 100 to 300 kHz, so
        nothing woke.
      - high
      - Two-stage class-A amplifier after the servo.
-     - ``rect_block`` .ac: bandwidth 2.25 to 2.65 MHz, gain at 500 kHz
-       within 0.13 dB of its peak at tt, ss_cold and ff_hot.
+     - ``rect_block`` .ac in ``make crossings``: band limit 1.18 to 1.28 MHz
+       and gain at 500 kHz within 0.6 dB of its peak at ss_cold and the three
+       crossing corners.
    * - R4
      - The signal table left out beta and the copy loading, so A_th was
        3.7 to 4.4 mV and a 5 mV burst took 47 to 122 us.
      - high
      - Signal chain sized from the full expressions, then the threshold
        sink set on the whole channel.
-     - ``threshold`` with nominal devices, 2.64 to 3.30 mV over the corners
-       (row ``threshold_window``), and ``wake_5mv`` at tt, 24.6 us.
+     - ``threshold`` with nominal devices, 2.95 to 3.08 mV over the corners
+       (row ``threshold_window``), and ``wake_5mv`` at tt, 24.5 us.
    * - R5
      - With a constant reference, weak-inversion gm moves 1.26 times from
        0 to 70 C, and the locked corners hide it.
      - high
      - IREF proportional to absolute temperature. Project rows at the
        crossings.
-     - Rows ``f0_ss_hot`` and ``f0_ff_cold``, 453.5 and 575.2 kHz; ``q_ss_hot``
-       and ``q_ff_cold``, 1.42 and 1.45.
+     - Rows ``f0_ss_hot`` and ``f0_ff_cold``, 435.2 and 548.8 kHz; ``q_ss_hot``
+       and ``q_ff_cold``, 1.345 and 1.302 (extracted core).
    * - R6
      - With a 6 mV burst on from EN and EN just after an edge, WAKE came up
        to 110 us after EN. A bench with no input cannot show a valid flag.
      - high
      - enable_to_valid measured to a correct WAKE with the burst present.
-     - ``power_up`` at every corner, worst 89.4 us at ss_cold. Its no-input
-       run, with EN just before an edge, gives no flag at any corner.
+     - ``power_up`` at every corner, worst 83.2 us at ss_cold. Its no-input
+       runs, with EN just before an edge and on supply ramps, give no flag
+       at any corner.
    * - R7
      - pfet_01v8 at 0.75 uA needs near 1 V of Vsg at ss_cold, leaving the
        tail 0.07 to 0.18 V at a 0.5 V common mode.
      - medium
      - Common mode 0.3 V. The pair is pfet_01v8 at W 120 um, because the lvt
        pair left only 30 mV at ff with 1.62 V.
-     - ``headroom`` at ss_cold, 118 mV least, the pair at 0.31 V.
+     - ``headroom`` at ss_cold, 164 mV least. ``gm_block`` gives the pair
+       0.32 V at ss_cold.
    * - R8
      - The copies drained into a PMOS diode and sat in triode, which
        corrupted the pick-off by 40 to 50%.
      - high
      - The copies drain into the rectifier's held input node, 1.02 to 1.10 V.
-     - ``headroom`` at every corner, 118 to 121 mV least, and 123 mV at ff
-       with 1.62 V and 70 C (row ``headroom_ff_low``). It counts M1, M2', every
-       mirror and every cascode, and names the five lowest.
+     - ``headroom`` at every corner, 145 to 167 mV least, and 150 mV at ff
+       with 1.62 V and 70 C (row ``headroom_ff_low``). It counts M1, M2',
+       every mirror and every cascode, and names the five lowest.
    * - R9
      - VDD - Vn is only 0.38 to 0.42 V at ss_cold, too little for a cascode.
      - medium
@@ -96,8 +99,9 @@ are run while designing and are not part of CI.
        error moved Q by 1.8%.
      - medium
      - No sink at T.
-     - Five samples of ``biquad_block`` at tt gave Q of 1.41 to 1.45. The
-       40-sample make target is not built yet.
+     - Five samples of ``biquad_block`` on the first cut gave Q of 1.41 to
+       1.45. The revised core was not rerun this way, and the 40-sample make
+       target is not built yet.
    * - R11
      - The reject tones started at EN and ran only 189 us after ready.
      - low
@@ -106,39 +110,41 @@ are run while designing and are not part of CI.
    * - R12
      - Cx of an lvt M2 (0.18 to 0.28 pF) cut Q to 1.02 to 1.14.
      - high
-     - M2 is nfet_01v8 in 0.5 um2 units, Cx kept in the sizing.
-     - ``biquad_block`` prints Cx, 13.1 fF at tt and at most 13.6 fF, and the
-       conductance at m. ``biquad_ac`` q at every corner, met.
+     - M2 is nfet_01v8 deep in weak inversion, in 2 um2 units (4 um2 a
+       device in the revised core), with Cx kept in the sizing.
+     - ``biquad_block`` prints Cx, 28.7 fF at tt on the revised core, and the
+       conductance at m, which is 34% of gm2 (see the note on the
+       conductance at m). ``q`` at every corner, met.
    * - R13
      - An lvt M2 with its body at VSS left M1 0.12 V of Vds at ss_cold.
      - high
      - M2 and its copies in isolated p-wells with the body at m, n2 = 1.
-     - ``headroom`` names M1 at 155 mV at ss_cold. ``f0_ss_hot`` met.
+     - Row ``follower_vds``, least 266 mV at ss_cold. ``f0_ss_hot`` met.
    * - R14
      - A one-stage 1:25 mirror with 2% matching and a 2.5 MHz pole needed
        42 uW.
      - medium
-     - Two-stage amplifier with a gain of 25, fritone_rect at 3.9 uA.
-     - ``listen_power`` 18.6 uW at tt. ``threshold_sigma`` is 11.9% against
-       12%, met with little margin. The amplifier gain alone spreads about
-       9% over five samples of ``rect_block``.
+     - The first cut had a two-stage amplifier with a gain of 25. The
+       revised chain raises the band-pass gain instead and keeps a gain of
+       5 in long 100 nA units.
+     - ``listen_power`` 21.9 uW at tt. The revised chain has a one-stage
+       amplifier with a gain of 5 (F1), and ``threshold_sigma`` is 4.8%.
    * - R15
      - C_int V_trip / I_th was 12.3 us at ss_cold, so WAKE came 85 us
        after EN.
      - medium
-     - Detection budget taken at ss_cold. I_th is now 18.7 nA, which makes
-       the constant 12.8 us at tt.
-     - ``power_up`` at ss_cold with the burst, 89.4 us. ``wake_6mv`` at every
-       corner, worst 27.2 us at ss_cold.
+     - Detection budget taken at ss_cold. I_th is now 23.8 nA at tt, which
+       makes the constant near 10 us.
+     - ``power_up`` at ss_cold with the burst, 83.2 us. ``wake_6mv`` at every
+       corner, worst 23.0 us at ss_cold.
    * - R16
      - Shot noise of the copies and of the amplifier's bias, rectified,
        is 0.25 to 0.55 of I_th, and no noiseless transient sees it.
      - medium
-     - Amplifier bandwidth 1.5 to 3 MHz. The input bias is still 80 to
-       100 nA rather than tens of nA.
-     - ``idle_noise``: 0.48 to 0.81 of I_th against 0.25, an estimate from
-       .noise, with 820 to 840 uV rms referred to the input over the
-       channel's band. Open.
+     - Band limit of 1.18 to 1.28 MHz at the amplifier's input, gain of 5,
+       servo from one 25 nA unit (F1).
+     - ``idle_noise``: 0.010 to 0.232 of I_th against 0.25, an estimate from
+       .noise, after the repair of F1.
 
 2 Second review
 ===============
@@ -163,9 +169,11 @@ simulation was run for it, because its part is not built.
      - The drawn core gets its own configuration of kind analog with f0 and
        Q as rows. Every whole-channel bench for an extracted row then takes
        the extracted core and fails if it is missing.
-     - Not built yet. The layout and that configuration stand in the pending
-       list, and f0, q and wake_corners are printed as met on the schematic
-       until then.
+     - ``signoff/fritone_biquad.toml`` ends SIGNOFF PASS: no DRC error in
+       either deck, an LVS match, core_f0 425.9 to 557.1 kHz and core_q
+       1.294 to 1.354. Every whole-channel bench of the channel's
+       configuration includes the Magic extraction of the core. Its planted
+       layout fault (a p-well tapped to the other half's m) fails LVS.
 
 3 Findings on the first cut
 ===========================

@@ -5,8 +5,9 @@ detector in a wearable patch and raises a wake flag when a 500 kHz subcarrier is
 present. The differential input is turned into current by a degenerated PMOS
 transconductor and filtered by a differential current-mode MOSFET-C band-pass
 biquad built on the Ford-Girling parallel C-D simulator, with no op-amp. The
-difference of the two band-pass copy currents is servoed, amplified, full-wave
-rectified in current mode and integrated against a mirrored threshold current.
+difference of the two band-pass copy currents is servoed, amplified, band
+limited, full-wave rectified in current mode and integrated against a mirrored
+threshold current.
 A hysteretic comparator and a small sequencer, which blanks the flag until the
 second rising edge of the 32.768 kHz clock after enable, drive WAKE. Every
 analog block is a hand-written SPICE subcircuit on the kit's 1.8 V devices.
@@ -16,55 +17,78 @@ analog block is a hand-written SPICE subcircuit on the kit's 1.8 V devices.
 ```
           ┌────────────┐  TP,TN  ┌────────────────┐  BPP,BPN  ┌──────────────────────────┐  VINT  ┌─────────┐  CMP  ┌─────────┐
 INP,INN ─►│ fritone_gm ├────────►│ fritone_biquad ├──────────►│ fritone_rect             ├───────►│ fritone ├──────►│ fritone ├─► WAKE
-          │ 7 uS/side  │         │ C-D band-pass  │  copies   │ servo, gain 25, class-AB │        │ _cmp    │       │ _seq    │
-          └────────────┘         └────────────────┘           │ rectifier, I_th, C_int   │◄─READY─┴─────────┘◄──────┤         │
+          │ 18 uS/side │         │ C-D band-pass  │  copies   │ servo, gain 5, band      │        │ _cmp    │       │ _seq    │
+          └────────────┘         │ (drawn)        │           │ limit, class-AB rect.,   │◄─READY─┴─────────┘◄──────┤         │
+                                 └────────────────┘           │ I_th, C_int              │              VALID ─────►│         │
                                                               └──────────────────────────┘                 EN,CLK32K►└─────────┘
-IREF (PTAT) ─► fritone_bias: 100 nA to each block, VTRIP, EN power-down
+IREF (PTAT) ─► fritone_bias: 100 nA to each block, VTRIP, bias-valid level, EN power-down
 ```
+
+The sequencer's two flip-flops stay cleared unless EN and the bias-valid level
+of fritone_bias are both high, so a supply ramp with EN already high cannot
+raise READY before the channel is biased.
 
 ## 2 Results
 
-The table lists every row of the sign-off configuration from the full
-`make check` run of 2026-12-24 (signoff 1.6c), at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every figure comes from the
-schematic: the biquad core was not drawn then, so the rows that the
-specification sets on the extracted core (wake_corners, f0, q) were judged on
-the schematic too. The rows below the logic rows are the project's own. The
-idle-noise row is an estimate, because ngspice's devices make no noise in a
-transient: its bench also puts the input-referred noise over the channel's
-band at 820 to 840 uV rms.
+The table lists every row of the sign-off configuration from `make check` at
+commit 5afd9a7 on 2026-12-24 (signoff 1.6c), at the corners tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In every whole-channel bench
+the biquad core is the Magic extraction of its layout, and the other blocks
+are schematics with estimated wire loads. signoff's own table labels these
+rows "met on the schematic", which is its word for transistor-level figures in
+a configuration of kind models; the run's netlists show the extracted core.
+The rows below the logic rows are the project's own. Noise figures are
+estimates from .noise, because ngspice's devices make no noise in a transient.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.6 | | | met |
-| wake_corners: 6 mV burst to WAKE (us) | at most 60 | 18.8 | 27.2 | 13.3 | met |
-| reject_150k: wakes on a 4 mV tone at 150 kHz | 0 | 0 | 0 | 0 | met |
-| reject_1m5: wakes on a 4 mV tone at 1.5 MHz | 0 | 0 | 0 | 0 | met |
-| f0: band-pass centre frequency (kHz) | 400 to 625 | 508.5 | 444.5 | 582.6 | met |
-| q: band-pass pole Q | 1.1 to 2.0 | 1.437 | 1.434 | 1.435 | met |
-| stability: least phase margin (deg) | at least 45 | 63.9 | 55.6 | 76.9 | met |
-| threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.119 | | | met |
-| threshold_sigma_stretch | at most 0.06 | 0.119 | | | missed (stretch) |
-| hd2_stretch: second harmonic rejection (dB) | at least 40 | 112.8 | | | met (stretch) |
-| listen_power (uW) | at most 35 | 18.6 | | | met |
-| power_down: supply current (nA) | at most 100 | 2.9 | 2.1 | 5.7 | met |
-| enable_to_valid (us) | at most 100 | 80.4 | 89.4 | 72.5 | met |
-| spurious_flags | 0 | 0 | 0 | 0 | met |
-| model_f0, logic_bench, logic_reset, flow slacks and violations | | | | | not built |
-| headroom: least Vds - Vdsat (mV) | at least 100 | 119.8 | 118.1 | 120.8 | met |
-| headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 123.0 | met |
-| f0_ss_hot, f0_ff_cold: f0 at the crossings (kHz) | 400 to 625 | | 453.5 | 575.2 | met |
-| q_ss_hot, q_ff_cold: Q at the crossings | 1.1 to 2.0 | | 1.42 | 1.45 | met |
-| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.93 | 3.30 | 2.64 | met |
-| threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.02 to 3.81 | | | missed, 2 of 40 |
-| idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.12 to 0.18 | | | met |
-| idle_noise: rectified noise over I_th, an estimate | at most 0.25 | 0.56 | 0.48 | 0.81 | missed |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.5 | | | extracted core | met |
+| wake_corners: 6 mV burst to WAKE (us) | at most 60 | 18.9 | 23.0 | 15.0 | extracted core | met |
+| reject_150k: wakes on a 4 mV tone at 150 kHz | 0 | 0 | 0 | 0 | extracted core | met |
+| reject_1m5: wakes on a 4 mV tone at 1.5 MHz | 0 | 0 | 0 | 0 | extracted core | met |
+| f0: band-pass centre frequency (kHz) | 400 to 625 | 486.4 | 425.9 | 557.1 | extracted core | met |
+| q: band-pass pole Q | 1.1 to 2.0 | 1.327 | 1.354 | 1.294 | extracted core | met |
+| stability: least phase margin (deg) | at least 45 | 56.0 | 47.3 | 67.4 | extracted core | met |
+| threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.048 | | | extracted core | met |
+| threshold_sigma_stretch | at most 0.06 | 0.048 | | | extracted core | met (stretch) |
+| hd2_stretch: second harmonic rejection, worse copy (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch) |
+| listen_power (uW) | at most 35 | 21.9 | | | extracted core | met |
+| power_down: supply current (nA) | at most 100 | 2.4 | 1.9 | 5.4 | extracted core | met |
+| enable_to_valid (us) | at most 100 | 78.6 | 83.2 | 76.6 | extracted core | met |
+| startup: loops away from their operating point | 0 | 0 | 0 | 0 | extracted core | met |
+| spurious_flags, supply ramps included | 0 | 0 | 0 | 0 | extracted core | met |
+| model_f0, logic_bench, logic_reset, flow slacks and violations | | | | | | not built |
+| headroom: least Vds - Vdsat (mV) | at least 100 | 166.5 | 163.6 | 145.4 | extracted core | met |
+| headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 149.7 | extracted core | met |
+| follower_vds: least Vds of M1 (mV) | at least 200 | 278.3 | 266.4 | 297.9 | extracted core | met |
+| follower_vds_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 200 | | | 297.4 | extracted core | met |
+| f0_ss_hot, f0_ff_cold: f0 at the crossings (kHz) | 400 to 625 | | 435.2 | 548.8 | extracted core | met |
+| q_ss_hot, q_ff_cold: Q at the crossings | 1.1 to 2.0 | | 1.345 | 1.302 | extracted core | met |
+| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.95 | 3.08 | 2.97 | extracted core | met |
+| threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.53 to 3.22 | | | extracted core | met |
+| idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.0008 to 0.197 | | | extracted core | met |
+| idle_noise: rectified noise over I_th, an estimate | at most 0.25 | 0.054 | 0.010 | 0.232 | extracted core | met |
+| noise_wakes: WAKE pulses in 335 us of noisy idle, an estimate | 0 | 0 | 0 | 0 | extracted core | met |
+
+The idle_noise bench also prints the input-referred noise density at 500 kHz,
+191, 195 and 201 nV per root hertz at tt, ss_cold and ff_hot, and 8.2, 7.5 and
+10.7 nA rms of noise at the rectifier's input (estimates, same run). The
+threshold bench computes each sample's threshold from its band-pass gain, its
+rectifier transfer and its threshold current, and prints the stepped-amplitude
+threshold beside it as a cross-check, with the servo's output and its margin
+to either end of its plus or minus 25 nA range.
+
+The configuration also plants one circuit fault, the servo pair's drains in
+the order of the first cut's two-mirror amplifier, which the threshold_window
+row catches. A trial on a patched copy gave a threshold of 0 mV at tt, with
+80 nA rectified at idle. The faults check passed in the same run.
 
 Rows that are not met, and parts that are not built yet, are listed with their
-reasons in `signoff/pending`, which `make check` prints at the end. Design
-failures met on the way, with their causes and fixes, are in `doc/notes/`. The
-review of the plan and the test that covers each finding are in
-`doc/design_review.rst`.
+reasons in `signoff/pending`, which `make check` prints at the end. The block
+benches were also run at the crossings of the ranges, outside CI
+(`make crossings`), with the results in `doc/crossings.rst`. Design failures
+met on the way, with their causes and fixes, are in `doc/notes/`. The review of
+the plan and the test that covers each finding are in `doc/design_review.rst`.
 
 ## 3 Drawn biquad core
 
@@ -82,18 +106,17 @@ extraction of this layout. `make layout-png` redraws the plot below.
 
 ![fritone_biquad layout](doc/fritone_biquad_layout.png)
 
-The drawn core has its own configuration, `signoff/fritone_biquad.toml`. Its
-run of 2026-12-24 (signoff 1.6c, sizes of the core as now committed) gave the
-figures below, all from the extracted core driven and loaded as in the
-channel.
+The drawn core has its own configuration, `signoff/fritone_biquad.toml`, which
+ends SIGNOFF PASS. The same `make check` at commit 5afd9a7 gave the figures
+below, all from the extracted core driven and loaded as in the channel.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | drc: KLayout deck and Magic full rules | no error | | | | met |
 | lvs: Magic and netgen | match | | | | met |
 | area (um2), 130.1 um by 60.2 um | | 7838 | | | |
-| core_f0: centre frequency (kHz) | 400 to 625 | 485.9 | 425.5 | 556.4 | met |
-| core_q: pole Q | 1.1 to 2.0 | 1.338 | 1.368 | 1.304 | met |
+| core_f0: centre frequency (kHz) | 400 to 625 | 486.4 | 425.9 | 557.1 | met |
+| core_q: pole Q | 1.1 to 2.0 | 1.327 | 1.354 | 1.294 | met |
 | faults: p-well tap on the wrong half's m | caught by lvs | | | | met |
 
 ## 4 Getting started
