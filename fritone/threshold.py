@@ -90,23 +90,21 @@ def window(index):
     return stop - WINDOW, stop
 
 
+def measured(name, kind, vector, index):
+    """A transient measure over the window of one amplitude step, echoed as `name = value`."""
+    start, end = window(index)
+    return [f"meas tran {name} {kind} {vector} from={start:.4g} to={end:.4g}", f'echo "{name} = $&{name}"']
+
+
 def deck(header, netlist, vdd, temp):
     pwl, stop = envelope()
     measures = []
     for index in range(len(AMPLITUDES)):
-        start, end = window(index)
-        span = f"from={start:.4g} to={end:.4g}"
-        measures.append(f"meas tran ro{index} avg i(vro) {span}")
-        measures.append(f"meas tran ith{index} avg i(vith) {span}")
-        measures.append(f'echo "ro{index} = $&ro{index}"')
-        measures.append(f'echo "ith{index} = $&ith{index}"')
+        measures += measured(f"ro{index}", "avg", "i(vro)", index)
+        measures += measured(f"ith{index}", "avg", "i(vith)", index)
     for index in range(1, len(AMPLITUDES)):
-        start, end = window(index)
-        span = f"from={start:.4g} to={end:.4g}"
-        measures.append(f"meas tran d_mean{index} avg copy_difference {span}")
-        measures.append(f"meas tran d_rms{index} rms copy_difference {span}")
-        measures.append(f'echo "d_mean{index} = $&d_mean{index}"')
-        measures.append(f'echo "d_rms{index} = $&d_rms{index}"')
+        measures += measured(f"d_mean{index}", "avg", "copy_difference", index)
+        measures += measured(f"d_rms{index}", "rms", "copy_difference", index)
     return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
                        blocks=blocks(copies=("bpp_core", "bpn_core")), envelope=pwl,
                        frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures))
