@@ -138,8 +138,9 @@ def main():
         frequency, (onoise,) = read_wrdata(folder / "noise.txt", 1)
         _, (gain_real, gain_imag) = read_wrdata(folder / "gain.txt", 2)
         sigma, _, bandwidth = noise_current(frequency, onoise)
-        referred = input_noise(frequency, onoise, np.hypot(gain_real, gain_imag))
-        density = input_density(frequency, onoise, np.hypot(gain_real, gain_imag))
+        gain = np.hypot(gain_real, gain_imag)
+        referred = input_noise(frequency, onoise, gain)
+        density = input_density(frequency, onoise, gain)
 
         step = 1.0 / (2.0 * bandwidth)
         log = simulate(folder, "idle.sp", IDLE.format(
