@@ -26,6 +26,9 @@ HOLD = 0.25
 QUIET = (60e-6, 80e-6)
 NOISY = (90e-6, 130e-6)
 
+# C_int at the low end of the MIM's spread, so that the trip charge is not overstated
+INTEGRATOR_LOW = 0.8e-12 * 0.885
+
 COMMON = """.include {header}
 .include {netlist}
 
@@ -73,14 +76,16 @@ Gnoise  0  {node}  unit 0  {sigma}
 
 .tran 10n {stop} 0 {step}
 .control
-save i(vro) i(vith)
+save i(vro) i(vith) v(vtrip)
 run
 meas tran quiet avg i(vro) from={quiet_start} to={quiet_stop}
 meas tran noisy avg i(vro) from={noisy_start} to={noisy_stop}
 meas tran sink avg i(vith) from={quiet_start} to={noisy_stop}
+meas tran trip avg v(vtrip) from={quiet_start} to={noisy_stop}
 echo "quiet_a = $&quiet"
 echo "noisy_a = $&noisy"
 echo "sink_a = $&sink"
+echo "vtrip_v = $&trip"
 .endc
 .end
 """
@@ -114,6 +119,16 @@ def input_noise(frequency, current_noise, gain):
     return math.sqrt(float(np.trapezoid(density, frequency[band])))
 
 
+def gain_band(frequency, gain):
+    """Width of the band where the gain is within 3 dB of its peak, in Hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.abs(np.asarray(gain, dtype=float))
+    band = np.flatnonzero(gain >= gain.max() / math.sqrt(2))
+    if band.size < 2 or band[-1] - band[0] + 1 != band.size:
+        raise MeasureError("the gain has no single -3 dB band of two points or more")
+    return float(frequency[band[-1]] - frequency[band[0]])
+
+
 def input_density(frequency, current_noise, gain, at=500e3):
     """Noise density referred to the input at one frequency, in V per root hertz."""
     frequency = np.asarray(frequency, dtype=float)
@@ -125,6 +140,41 @@ def input_density(frequency, current_noise, gain, at=500e3):
     if not noise > 0 or not transfer > 0:
         raise MeasureError(f"no noise or no gain at {at:g} Hz")
     return noise / transfer
+
+
+def rectified_rate(level, steps=400):
+    """Cramer rate I(a) of the mean of |x| for x a unit Gaussian, at a level a above its mean.
+
+    I(a) = sup over t of t a - log E exp(t |x|), with E exp(t |x|) = 2 exp(t^2 / 2) Phi(t).
+    """
+    mean = math.sqrt(2.0 / math.pi)
+    if level <= mean:
+        return 0.0
+    best = 0.0
+    for step in range(1, steps + 1):
+        t = 2.0 * level * step / steps
+        cumulant = t * t / 2.0 + math.log(2.0) + math.log(0.5 * math.erfc(-t / math.sqrt(2.0)))
+        best = max(best, t * level - cumulant)
+    return best
+
+
+def false_wake_log10(sigma, bandwidth, ith, charge):
+    """Chernoff bound on the false-wake rate, as log10 of wakes per second.
+
+    The integrator trips when the rectified noise, averaged over a window T, exceeds
+    I_th + charge / T. The noise is taken as independent Gaussian samples at twice the
+    bandwidth given and rectified without a dead zone, and the bound exp(-N I(a)) on N
+    samples is divided by T and maximised over T.
+    """
+    if not (sigma > 0 and bandwidth > 0 and ith > 0 and charge > 0):
+        raise MeasureError("false-wake estimate needs positive noise, bandwidth, I_th and charge")
+    worst = -math.inf
+    for window in np.logspace(math.log10(0.5 / bandwidth), 0, 300):
+        samples = 2.0 * bandwidth * window
+        level = (ith + charge / window) / sigma
+        exponent = samples * rectified_rate(level)
+        worst = max(worst, -exponent / math.log(10) - math.log10(window))
+    return worst
 
 
 def main():
@@ -148,10 +198,13 @@ def main():
             stop=f"{NOISY[1]:.4g}", quiet_start=QUIET[0], quiet_stop=QUIET[1],
             noisy_start=NOISY[0], noisy_stop=NOISY[1]))
         values = printed(log)
-        missing = [name for name in ("quiet_a", "noisy_a", "sink_a") if name not in values]
+        missing = [name for name in ("quiet_a", "noisy_a", "sink_a", "vtrip_v") if name not in values]
         if missing:
             raise MeasureError(f"{', '.join(missing)} missing from the log")
         quiet, noisy, sink = values["quiet_a"], values["noisy_a"], values["sink_a"]
+        # Samples are counted at the signal band's width, which is far narrower than the
+        # noise's, so that the bound is not tightened by correlated samples.
+        rate = false_wake_log10(sigma, gain_band(frequency, gain), -sink, INTEGRATOR_LOW * values["vtrip_v"])
     except MeasureError as error:
         sys.exit(f"noise: {error}")
 
@@ -162,6 +215,7 @@ def main():
     print(f"idle_quiet_na = {quiet * 1e9:.4g}")
     print(f"idle_noise_na = {noisy * 1e9:.4g}")
     print(f"idle_noise_over_ith = {noisy / -sink:.4g}")
+    print(f"false_wake_log10_per_s = {rate:.4g}")
 
 
 if __name__ == "__main__":

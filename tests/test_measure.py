@@ -395,3 +395,52 @@ def test_noise_wakes_top_level_and_kit_cell():
         top_level(text.replace("fritone", "channel"))
     with pytest.raises(MeasureError):
         kit_cell(text, "sky130_fd_sc_hd__buf_1")
+
+
+def test_rectified_rate_known_answers():
+    from fritone.noise import rectified_rate
+    assert rectified_rate(5.0) == pytest.approx(12.5 - math.log(2.0), rel=0.005)
+    assert rectified_rate(0.5) == 0.0
+    variance = 1.0 - 2.0 / math.pi
+    mean = math.sqrt(2.0 / math.pi)
+    assert rectified_rate(mean + 0.1) == pytest.approx(0.01 / (2.0 * variance), rel=0.1)
+
+
+def test_false_wake_single_window_known_answer():
+    from fritone.noise import false_wake_log10, rectified_rate
+    # a bandwidth of 0.5 Hz leaves the one-second window alone, with one sample
+    assert false_wake_log10(1.0, 0.5, 3.0, 1e-30) == pytest.approx(-rectified_rate(3.0) / math.log(10.0), rel=1e-6)
+
+
+def test_false_wake_moves_with_noise_and_charge():
+    from fritone.noise import false_wake_log10
+    base = false_wake_log10(8e-9, 1.2e6, 24e-9, 0.2e-12)
+    assert false_wake_log10(16e-9, 1.2e6, 24e-9, 0.2e-12) > base + 30
+    assert false_wake_log10(8e-9, 1.2e6, 24e-9, 0.4e-12) < base - 30
+    assert false_wake_log10(8e-9, 1.2e6, 48e-9, 0.2e-12) < base
+
+
+def test_false_wake_needs_positive_inputs():
+    from fritone.measure import MeasureError
+    from fritone.noise import false_wake_log10
+    with pytest.raises(MeasureError):
+        false_wake_log10(8e-9, 1.2e6, -24e-9, 0.2e-12)
+    with pytest.raises(MeasureError):
+        false_wake_log10(float("nan"), 1.2e6, 24e-9, 0.2e-12)
+
+
+def test_gain_band_width():
+    from fritone.noise import gain_band
+    frequency = np.linspace(0.0, 1e6, 101)
+    gain = np.where((frequency >= 4e5) & (frequency <= 6e5), 1.0, 0.1)
+    assert gain_band(frequency, gain) == pytest.approx(2e5)
+    assert gain_band(frequency, 3 * gain) == pytest.approx(2e5)
+
+
+def test_gain_band_needs_one_band():
+    from fritone.measure import MeasureError
+    from fritone.noise import gain_band
+    frequency = np.linspace(0.0, 1e6, 101)
+    gain = np.where((frequency == 2e5) | (frequency == 8e5), 1.0, 0.1)
+    with pytest.raises(MeasureError):
+        gain_band(frequency, gain)
