@@ -169,11 +169,6 @@ echo "headroom xcasp = $&h"
 if h < hmin
   let hmin = h
 end
-let h = abs(@m.x1.xtrip1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.x1.xtrip1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom xtrip1 = $&h"
-if h < hmin
-  let hmin = h
-end
 echo "headroom_min_v = $&hmin"
 
 * pin voltage dependence

@@ -70,6 +70,7 @@ TRIODE = {
     "xbias.xlvl5": "bias-valid supply stack, fully on in triode",
     "xbias.xlvl6": "bias-valid supply stack, fully on in triode",
     "xbias.xlvl7": "bias-valid supply stack, fully on in triode",
+    "xbias.xtripsw": "comparator reference divider switch, fully on",
 }
 
 

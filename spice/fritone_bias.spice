@@ -29,10 +29,6 @@ Xturn2    ngate  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as
 * cascode bias leg, 50 nA
 Xcasp     ncasc  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=2  l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* comparator reference leg, 200 nA
-Xtrip1    VTRIP  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
-Xtrip2    VTRIP  IREF  VDD  VDD  sky130_fd_pr__pfet_01v8  w=4  l=20  ad=1.16  as=1.16  pd=8.58  ps=8.58
-
 * ----------------------------------------------------------------------
 * NMOS master, two units at 200 nA
 * ----------------------------------------------------------------------
@@ -60,18 +56,17 @@ Xcmp      cmp_mid   ngate  VSS       VSS  sky130_fd_pr__nfet_01v8  w=4  l=20  ad
 Xcmpc     IB_CMP    ncasc  cmp_mid   VSS  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------
-* Comparator reference, 200 nA PTAT into 1.5 MOhm
+* Comparator reference, VDD / 6 from six equal poly units
 * ----------------------------------------------------------------------
-Xrtrip1   VTRIP   trip1   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip2   trip1   trip2   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip3   trip2   trip3   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip4   trip3   trip4   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip5   trip4   trip5   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip6   trip5   trip6   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip7   trip6   trip7   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip8   trip7   trip8   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip9   trip8   trip9   VSS  sky130_fd_pr__res_high_po_0p35  l=150
-Xrtrip10  trip9   VSS     VSS  sky130_fd_pr__res_high_po_0p35  l=150
+* A ratio of matched units holds VTRIP against the resistor corner, which
+* PTAT current into one resistor did not. 4.5 MOhm draws 400 nA at 1.8 V.
+Xtripsw   trip_top  enable_b  VDD     VDD  sky130_fd_pr__pfet_01v8  w=1  l=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xrtrip1   trip_top  trip1     VSS     sky130_fd_pr__res_high_po_0p35  l=750
+Xrtrip2   trip1     trip2     VSS     sky130_fd_pr__res_high_po_0p35  l=750
+Xrtrip3   trip2     trip3     VSS     sky130_fd_pr__res_high_po_0p35  l=750
+Xrtrip4   trip3     trip4     VSS     sky130_fd_pr__res_high_po_0p35  l=750
+Xrtrip5   trip4     VTRIP     VSS     sky130_fd_pr__res_high_po_0p35  l=750
+Xrtrip6   VTRIP     VSS       VSS     sky130_fd_pr__res_high_po_0p35  l=750
 * filter against the comparator's kick-back
 Xctrip    VTRIP   VSS     sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
@@ -132,15 +127,11 @@ Cw_gm_mid    gm_mid    VSS  4f
 Cw_bq_mid    bq_mid    VSS  4f
 Cw_rect_mid  rect_mid  VSS  4f
 Cw_cmp_mid   cmp_mid   VSS  4f
-Cw_trip1     trip1     VSS  4f
-Cw_trip2     trip2     VSS  4f
-Cw_trip3     trip3     VSS  4f
-Cw_trip4     trip4     VSS  4f
-Cw_trip5     trip5     VSS  4f
-Cw_trip6     trip6     VSS  4f
-Cw_trip7     trip7     VSS  4f
-Cw_trip8     trip8     VSS  4f
-Cw_trip9     trip9     VSS  4f
+Cw_trip_top  trip_top  VSS  3f
+Cw_trip1     trip1     VSS  3f
+Cw_trip2     trip2     VSS  3f
+Cw_trip3     trip3     VSS  3f
+Cw_trip4     trip4     VSS  3f
 Cw_valid_s   valid_sense VSS  4f
 Cw_level_s   level_sense VSS  4f
 Cw_level1     level1    VSS  3f
