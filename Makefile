@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update gds layout-png bench demo crossings test check clean
+.PHONY: all build gmid seq seq-update gds layout-png bench demo crossings logic flow test check clean
 
 all: build
 
@@ -68,6 +68,14 @@ crossings: build
 		headroom biquad_ac threshold wake_6mv idle_noise --corner $(CROSSINGS) --out build/signoff/crossings
 	-signoff sim signoff/crossings/fritone_crossings.toml biquad_block --schematic \
 		--corner $(CROSSINGS) --out build/signoff/crossings_core
+
+# Sequencer benches in Icarus, RTL and gates
+logic: seq
+	$(PYTHON) -m fritone.logic
+
+# Stock flow of the sequencer, timed at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 # ----------------------------------------------------------------------
 # Checks
