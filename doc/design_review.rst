@@ -282,7 +282,9 @@ the cases below.
      - ``power_up`` counts flags over ramps of 1 us and 100 us with EN
        high and no input: none at any corner. ``bias_block`` puts VALID's
        rise at 1.18, 1.34 and 1.10 V of supply at tt, ss_cold and ff_hot.
-       The logic bench of the bias-valid clear is not built yet.
+       The logic bench drops the bias-valid level with EN high, after
+       ready and as a 100 ns glitch, and checks the clear and the new count
+       of two edges: no failure on the RTL or the gates.
    * - R20
      - The signal table took beta as 0.5 and left out the band limit's
        loss, so A_th came to 4.1 mV at tt.

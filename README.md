@@ -57,7 +57,7 @@ estimates from .noise, because ngspice's devices make no noise in a transient.
 | enable_to_valid (us) | at most 100 | 78.6 | 83.2 | 76.6 | extracted core | met |
 | startup: loops away from their operating point | 0 | 0 | 0 | 0 | extracted core | met |
 | spurious_flags, supply ramps included | 0 | 0 | 0 | 0 | extracted core | met |
-| model_f0, logic_bench, logic_reset, flow slacks and violations | | | | | | not built |
+| model_f0 | | | | | | not built |
 | headroom: least Vds - Vdsat (mV) | at least 100 | 166.5 | 163.6 | 145.4 | extracted core | met |
 | headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 149.7 | extracted core | met |
 | follower_vds: least Vds of M1 (mV) | at least 200 | 278.3 | 266.4 | 297.9 | extracted core | met |
@@ -82,6 +82,38 @@ The configuration also plants one circuit fault, the servo pair's drains in
 the order of the first cut's two-mirror amplifier, which the threshold_window
 row catches. A trial on a patched copy gave a threshold of 0 mV at tt, with
 80 nA rectified at idle. The faults check passed in the same run.
+
+The sequencer's rows come from command benches with no corner and are listed
+below. The figures are from `signoff sim signoff/fritone.toml logic` and
+`signoff sim signoff/fritone.toml flow`, not from the `make check` above. The
+logic bench runs a self-checking testbench and a reset test in Icarus, each on
+the RTL and on the gate netlist of `make seq` with the kit's cell models, and
+adds up their counts. The flow bench runs `flow/run.sh`, the kit's stock
+OpenROAD flow on sky130hd with the slow and fast Liberty files, then times the
+routed block with its extracted parasitics in one OpenROAD session for each
+corner, with a 5% derate.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| logic_bench: failures, RTL and gates | 0 | 0 | met |
+| logic_reset: outputs unknown after the clear, RTL and gates | 0 | 0 | met |
+| setup_slow: setup slack, ss 100 C 1.60 V (ns) | at least 0 | 96.84 | met |
+| hold_slow: hold slack, ss 100 C 1.60 V (ns) | at least 0 | 1.385 | met |
+| setup_fast: setup slack, ff -40 C 1.95 V (ns) | at least 0 | 98.92 | met |
+| hold_fast: hold slack, ff -40 C 1.95 V (ns) | at least 0 | 0.296 | met |
+| route_violations: routing and antenna violations | 0 | 0 | met |
+
+The testbench covers EN and the bias-valid level rising mid-period, EN rising
+10 ns before and 10 ns after a clock edge, a clear by either input while WAKE is
+high, a clock stopped low, stopped high and stopped after one edge, EN pulses
+shorter than a period (with and without an edge inside, and followed by a new
+EN), glitches of 1 us on EN and 100 ns on the bias-valid level, and WAKE
+following a behavioural comparator once ready. The comparator model drives an
+unknown level while it is unbiased, so a sequencer that lets cmp through
+before ready shows an unknown WAKE. The setup figures are set by the 100 ns
+bounds on the asynchronous paths from cmp and to the outputs, because the
+only register-to-register path has a whole clock period. A planted fault that
+ORs EN with the bias-valid level in the clear term is caught by logic_bench.
 
 Rows that are not met, and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which `make check` prints at the end. The block
@@ -129,7 +161,9 @@ make check    # builds everything, runs signoff on each configuration, runs pyte
 ```
 
 One bench at one corner is `make bench BENCH=wake_6mv CORNER=ss_cold`, which
-calls `signoff sim signoff/fritone.toml BENCH --corner CORNER`.
+calls `signoff sim signoff/fritone.toml BENCH --corner CORNER`. `make logic`
+runs the sequencer's Icarus benches, and `make flow` runs its OpenROAD flow
+into `build/flow` (about a minute on two threads).
 
 ## 5 Tools
 
@@ -142,6 +176,8 @@ machine.
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 | every simulation, with the kit's models |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
+| Icarus Verilog 13 | the sequencer's testbench and reset test |
+| OpenROAD and its flow scripts (`$FLOW_HOME`) | place and route of the sequencer, and its timing at each corner |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models and standard cells |
 | Python 3 with numpy, matplotlib and pytest | measurement code, gm/ID sweeps, plots and tests |
 | gdstk | the layout of the biquad core |
@@ -159,7 +195,8 @@ The repository is laid out as below.
 |---|---|
 | `spice/` | one subcircuit for each block, `fritone.spice` the channel, `fritone_seq.spice` generated from the RTL |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog and its Yosys script |
-| `benches/` | ngspice decks of the sign-off rows and the block benches |
+| `flow/` | the sequencer's flow script, its settings, constraints and per-corner timing script |
+| `benches/` | ngspice decks of the sign-off rows and the block benches, and in `benches/logic/` the sequencer's SystemVerilog benches |
 | `fritone/` | measurement code that the benches call |
 | `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
