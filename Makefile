@@ -70,7 +70,7 @@ crossings: build
 		--corner $(CROSSINGS) --out build/signoff/crossings_core
 
 # Sequencer benches in Icarus, RTL and gates
-logic: seq
+logic:
 	$(PYTHON) -m fritone.logic
 
 # Stock flow of the sequencer, timed at the slow and fast corners

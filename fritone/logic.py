@@ -4,6 +4,7 @@
 """Run the sequencer's self-checking bench and reset test on the RTL and on the
 synthesised netlist, and print the failures and unknown outputs of all four runs."""
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,7 @@ from fritone.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "fritone_seq.sv"
-GATES = ROOT / "build" / "seq" / "fritone_seq.v"
-GATE_SOURCES = (RTL, ROOT / "syn" / "synth.tcl")
+SYNTH_SCRIPT = ROOT / "syn" / "synth.tcl"
 BENCH_FOLDER = ROOT / "benches" / "logic"
 MODEL = BENCH_FOLDER / "comparator_model.sv"
 
@@ -35,16 +35,25 @@ def cell_models():
     return models
 
 
-def gate_netlist():
-    """The synthesised netlist, refused when missing or older than what it is built from."""
-    if not GATES.exists():
-        raise MeasureError(f"{GATES.relative_to(ROOT)} is missing, run make seq")
-    built = GATES.stat().st_mtime
-    for source in GATE_SOURCES:
-        if source.stat().st_mtime > built:
-            raise MeasureError(f"{GATES.relative_to(ROOT)} is older than "
-                               f"{source.relative_to(ROOT)}, run make seq")
-    return GATES
+def synthesise(folder):
+    """Synthesise the RTL with the project's Yosys script in a folder of its own and
+    return the gate netlist, so that the bench never reads a netlist older than the RTL."""
+    work = folder / "synth"
+    shutil.rmtree(work, ignore_errors=True)
+    (work / "build" / "seq").mkdir(parents=True)
+    (work / "rtl").symlink_to(RTL.parent)
+    command = ["yosys", "-q", "-l", "synth.log", "-c", str(SYNTH_SCRIPT)]
+    try:
+        done = subprocess.run(command, cwd=work, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"synthesis: {error}") from None
+    if done.returncode != 0:
+        raise MeasureError(f"synthesis: yosys exited {done.returncode}, see {work / 'synth.log'}")
+    netlist = work / "build" / "seq" / "fritone_seq.v"
+    if not netlist.exists():
+        raise MeasureError(f"synthesis wrote no {netlist.name}")
+    return netlist
 
 
 def read_counts(text, name):
@@ -94,7 +103,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     totals = {name: 0 for name in BENCHES.values()}
     try:
-        designs = {"rtl": RTL, "gates": gate_netlist()}
+        designs = {"rtl": RTL, "gates": synthesise(folder)}
         for top, name in BENCHES.items():
             for label, design in designs.items():
                 text = run_bench(folder, top, design, label)

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # test_logic.py  reading the sequencer bench logs
 # ----------------------------------------------------------------------
-import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -45,33 +45,21 @@ def test_bench_without_checks_fails():
 
 
 @pytest.fixture
-def sources(tmp_path, monkeypatch):
-    rtl = tmp_path / "fritone_seq.sv"
-    gates = tmp_path / "fritone_seq.v"
-    rtl.write_text("module fritone_seq; endmodule\n")
-    monkeypatch.setattr(logic, "ROOT", tmp_path)
-    monkeypatch.setattr(logic, "GATES", gates)
-    monkeypatch.setattr(logic, "GATE_SOURCES", (rtl,))
-    return rtl, gates
+def design(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl" / "fritone_seq.sv"
+    rtl.parent.mkdir()
+    monkeypatch.setattr(logic, "RTL", rtl)
+    return rtl
 
 
-def test_missing_netlist_fails(sources):
-    with pytest.raises(MeasureError, match="missing"):
-        logic.gate_netlist()
+def test_synthesis_gives_the_gates(design, tmp_path):
+    shutil.copy(logic.ROOT / "rtl" / "fritone_seq.sv", design)
+    netlist = logic.synthesise(tmp_path / "run")
+    text = netlist.read_text()
+    assert text.count("sky130_fd_sc_hd__dfrtp_1") == 2
 
 
-def test_stale_netlist_fails(sources):
-    rtl, gates = sources
-    gates.write_text("module fritone_seq; endmodule\n")
-    os.utime(gates, (1000, 1000))
-    os.utime(rtl, (2000, 2000))
-    with pytest.raises(MeasureError, match="older"):
-        logic.gate_netlist()
-
-
-def test_fresh_netlist_is_used(sources):
-    rtl, gates = sources
-    gates.write_text("module fritone_seq; endmodule\n")
-    os.utime(rtl, (1000, 1000))
-    os.utime(gates, (2000, 2000))
-    assert logic.gate_netlist() == gates
+def test_rtl_that_does_not_parse_fails(design, tmp_path):
+    design.write_text("module fritone_seq (input logic clk32k\n")
+    with pytest.raises(MeasureError, match="yosys exited"):
+        logic.synthesise(tmp_path / "run")

@@ -87,8 +87,9 @@ The sequencer's rows come from command benches with no corner and are listed
 below. The figures are from `signoff sim signoff/fritone.toml logic` and
 `signoff sim signoff/fritone.toml flow`, not from the `make check` above. The
 logic bench runs a self-checking testbench and a reset test in Icarus, each on
-the RTL and on the gate netlist of `make seq` with the kit's cell models, and
-adds up their counts. The flow bench runs `flow/run.sh`, the kit's stock
+the RTL and on the gate netlist with the kit's cell models, and adds up their
+counts. The bench synthesises that netlist itself with `syn/synth.tcl`, as
+`make seq` does, so it never reads one older than the RTL. The flow bench runs `flow/run.sh`, the kit's stock
 OpenROAD flow on sky130hd with the slow and fast Liberty files, then times the
 routed block with its extracted parasitics in one OpenROAD session for each
 corner, with a 5% derate.
