@@ -5,6 +5,8 @@
 
 module fritone_seq_tb;
 
+    // EN moves 10 ns from a clock edge, clear of the pins' 5 ns transitions,
+    // inside which the first stage may resolve either way.
     localparam real PERIOD_NS = 30517.578;
     localparam real MARGIN_NS = 10.0;
     localparam real SETTLE_NS = 20.0;

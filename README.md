@@ -98,8 +98,8 @@ corner, with a 5% derate.
 |---|---|---|---|
 | logic_bench: failures, RTL and gates | 0 | 0 | met |
 | logic_reset: outputs unknown after the clear, RTL and gates | 0 | 0 | met |
-| setup_slow: setup slack, ss 100 C 1.60 V (ns) | at least 0 | 96.84 | met |
-| hold_slow: hold slack, ss 100 C 1.60 V (ns) | at least 0 | 1.385 | met |
+| setup_slow: setup slack, ss -40 C 1.60 V (ns) | at least 0 | 96.37 | met |
+| hold_slow: hold slack, ss -40 C 1.60 V (ns) | at least 0 | 1.369 | met |
 | setup_fast: setup slack, ff -40 C 1.95 V (ns) | at least 0 | 98.92 | met |
 | hold_fast: hold slack, ff -40 C 1.95 V (ns) | at least 0 | 0.296 | met |
 | route_violations: routing and antenna violations | 0 | 0 | met |
