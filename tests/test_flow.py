@@ -101,3 +101,13 @@ def test_missing_route_report_fails(tmp_path):
 def test_missing_timing_report_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         flow.figures(lay_out(tmp_path, fast=None))
+
+
+def test_failing_flow_script_fails(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("echo routing stopped >&2\nexit 3\n")
+    monkeypatch.setattr(flow, "SCRIPT", script)
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="exited 3"):
+        flow.main()

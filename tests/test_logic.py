@@ -63,3 +63,10 @@ def test_rtl_that_does_not_parse_fails(design, tmp_path):
     design.write_text("module fritone_seq (input logic clk32k\n")
     with pytest.raises(MeasureError, match="yosys exited"):
         logic.synthesise(tmp_path / "run")
+
+
+def test_design_that_does_not_compile_fails(tmp_path):
+    design = tmp_path / "fritone_seq.sv"
+    design.write_text("module fritone_seq (input logic clk32k);\n  wire = ;\nendmodule\n")
+    with pytest.raises(MeasureError, match="iverilog exited"):
+        logic.run_bench(tmp_path, "fritone_seq_tb", design, "broken")
