@@ -106,8 +106,8 @@ these corners ran 40 mismatch samples each.
      - met
    * - bias_block VTRIP (V)
      - 0.25 to 0.35
-     - 0.223 to 0.415
-     - missed at both passives crossings
+     - 0.268 to 0.329
+     - met after the reference was mended
    * - gm_block headroom (V)
      - at least 0.1
      - 0.316 to 0.505
@@ -133,11 +133,13 @@ VTRIP is 0.22 V, so the comparator had decided and its reference input rested
 in triode at -21 mV over Vdsat. The bench now holds the integrator 50 mV under
 VTRIP, and the least margin there is 128 mV.
 
-VTRIP is the PTAT reference current in a poly resistor, so it follows the
-resistor corner, from 0.22 V at low to 0.41 V at high resistance. The 0.25 to
-0.35 V window of that row was set for this run and is missed. The figure that
-VTRIP sets is the wake time, and wake_6mv holds at 16.8 to 21.0 us at both
-passives crossings, so the block was left as it is and the case is listed.
+VTRIP was the PTAT reference current in a poly resistor, so it followed the
+resistor corner, from 0.22 V at low to 0.41 V at high resistance, outside the
+0.25 to 0.35 V of its row. It is now VDD / 6 from six matched poly units. A
+later run of bias_block alone at the three locked corners and the three
+crossing corners (signoff sim of the crossings configuration, schematic)
+gives 0.268 to 0.329 V, which is the figure in the table. The other rows of
+the table were not rerun with the new reference.
 
 rect_block holds the threshold sink's output at 0.15 V, where the sink keeps
 92 mV over Vdsat at both fast corners, ff_hot included. In the channel the
