@@ -9,14 +9,14 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update gds layout-png bench demo crossings test check clean
+.PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings test check clean
 
 all: build
 
 # ----------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------
-build: gmid seq gds
+build: gmid seq gds model
 
 gmid: build/gmid/nfet_01v8_tt.csv
 
@@ -38,6 +38,12 @@ build/seq/fritone_seq.spice: build/seq/fritone_seq.json scripts/seq2spice.py
 # The committed netlist must equal the built one; signoff's rebuilt check compares them.
 seq-update: build/seq/fritone_seq.spice
 	cp $< spice/fritone_seq.spice
+
+model: build/models/fritone.osdi
+
+build/models/fritone.osdi: models/fritone.va
+	mkdir -p build/models
+	openvaf $< -o $@
 
 gds: build/gds/fritone_biquad.gds
 
