@@ -24,16 +24,16 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
 
     // biquad half
     parameter real gm1     = 48e-6   from (0:inf);
-    parameter real n1      = 1.3     from [1:inf);
-    parameter real gds1    = 0       from [0:inf);
+    parameter real n1      = 1.3     from (0:inf);
+    parameter real gds1    = 0;
     parameter real gm2     = 1e-6    from (0:inf);
-    parameter real n2      = 1.0     from [1:inf);
+    parameter real n2      = 1.0     from (0:inf);
     parameter real gm3     = 40e-6   from (0:inf);
     parameter real k       = 1.0     from (0:inf);
     parameter real c1      = 1.1e-12 from (0:inf);
     parameter real c2      = 1.1e-12 from (0:inf);
     parameter real cx      = 40e-15  from [0:inf);
-    parameter real gmm     = 0       from [0:inf);
+    parameter real gmm     = 0;
 
     // current amplifier and servo
     parameter real gain    = 5       from (0:inf);
