@@ -157,8 +157,8 @@ Venv    env     0  pwl({envelope})
 Vcar    carrier 0  sin(0 1 {frequency})
 Bp      srcp    0  v = 0.3 + 0.5*v(env)*v(carrier)
 Bn      srcn    0  v = 0.3 - 0.5*v(env)*v(carrier)
-Vacp    srcp    acp  dc 0 ac 0.5
-Vacn    srcn    acn  dc 0 ac 0.5 180
+Vacp    acp     srcp  dc 0 ac 0.5
+Vacn    acn     srcn  dc 0 ac 0.5 180
 Rp      acp     inp  50k
 Rn      acn     inn  50k
 
