@@ -277,11 +277,11 @@ def fit_half(z, copy, frequency):
     """Parameters of one biquad half from its probed impedance matrix and copy currents.
 
     With T, n and m as nodes 0, 1 and 2 the admittance matrix of the half is
-      row T:  gm3 + n1 gm1 + gds1,   -gm1,                       -gds1
-      row n:  0,                     gm2 + s (C1 + Cx),          -n2 gm2 - s Cx
-      row m:  -(n1 gm1 + gds1),      gm1 - (1+k) gm2 - s Cx,     gmm + gds1 + (1+k) n2 gm2 + s (C2 + Cx)
-    and the copy current is k gm2 (v_n - n2 v_m). Coupling from n or m to T is counted with the
-    capacitance of that node to VSS, because T is held low by M3.
+      row T:  gm3 + n1 gm1 + gds1 + s Cgs1,  -gm1 - s Cgs1,                    -gds1
+      row n:  -s Cgs1,                       gm2 + s (C1 + Cx + Cgs1),         -n2 gm2 - s Cx
+      row m:  -(n1 gm1 + gds1),              gm1 - (1+k) gm2 - s Cx,           gmm + gds1 + (1+k) n2 gm2 + s (C2 + Cx)
+    and the copy current is k gm2 (v_n - n2 v_m). Capacitance from m to T is counted with that of
+    m to VSS, because T is held low by M3.
     """
     z = np.asarray(z, dtype=complex)
     if z.shape != (3, 3) or not np.all(np.isfinite(z)):
@@ -306,35 +306,52 @@ def fit_half(z, copy, frequency):
     k = out[n].real / gm2
     parameters = {
         "gm1": gm1, "n1": n1, "gds1": gds1, "gm2": gm2, "n2": n2, "gm3": gm3, "k": k,
-        "c1": (y[n, n] + y[n, m]).imag / omega,
+        "c1": y[n].sum().imag / omega,
         "c2": (y[m, m] + y[m, n]).imag / omega,
         "cx": -y[n, m].imag / omega,
         "gmm": y[m].sum().real + (n1 - 1) * gm1 - (1 + k) * (n2 - 1) * gm2,
+        "cgs1": -y[n, t].imag / omega,
     }
-    for name in ("gm3", "n1", "n2", "k", "c1", "c2"):
+    for name in ("gm3", "n1", "n2", "k", "c1", "c2", "cgs1"):
         if not parameters[name] > 0:
             raise MeasureError(f"{name} = {parameters[name]} is not positive")
     return parameters
 
 
 def polynomial(p):
-    """a0, a1, a2 of a half's poles and b1 of its copy current, as the model computes them."""
-    gt = p["n1"] * p["gm1"] + p["gm3"] + p["gds1"]
-    beta = (p["n1"] * p["gm1"] + p["gds1"]) / gt
-    g3e = p["gm3"] * (p["gm1"] + p["gds1"] / p["n2"]) / gt
-    a0 = g3e + p["gmm"] / p["n2"]
-    a1 = (p["c1"] * (1 + p["k"]) + p["c2"] / p["n2"]
-          + (p["c1"] * (p["gmm"] + p["gds1"] * p["gm3"] / gt)
-             + p["cx"] * (p["gmm"] + p["gm3"] * (p["gm1"] + p["gds1"]) / gt)) / (p["n2"] * p["gm2"])
-          + p["cx"] * p["k"] * (1 - 1 / p["n2"]))
-    a2 = (p["c1"] * p["c2"] + p["cx"] * (p["c1"] + p["c2"])) / (p["n2"] * p["gm2"])
-    b1 = p["k"] * beta * (p["c1"] + p["cx"] * (1 - 1 / p["n2"]))
-    return a0, a1, a2, b1
+    """a0 to a3 of a half's poles and b1, b2 of its copy current, as the model computes them."""
+    gm1, n1, gds1, gm2, n2, gm3, k = (p[name] for name in ("gm1", "n1", "gds1", "gm2", "n2", "gm3", "k"))
+    c1, c2, cx, gmm, cgs1 = (p[name] for name in ("c1", "c2", "cx", "gmm", "cgs1"))
+    gt = n1 * gm1 + gm3 + gds1
+    beta = (n1 * gm1 + gds1) / gt
+    g3e = gm3 * (gm1 + gds1 / n2) / gt
+    a0 = g3e + gmm / n2
+    a1 = (c1 * (1 + k) + c2 / n2
+          + (c1 * (gmm + gds1 * gm3 / gt) + cx * (gmm + gm3 * (gm1 + gds1) / gt)) / (n2 * gm2)
+          + cx * k * (1 - 1 / n2))
+    a2 = (c1 * c2 + cx * (c1 + c2)) / (n2 * gm2)
+
+    # M1's gate-source capacitance from n to T
+    a1 += cgs1 * (gds1 * gmm + k * gds1 * gm2 * (n2 - 1) + gds1 * gm3 + gmm * ((n1 - 1) * gm1 + gm2 + gm3)
+                  + k * n2 * gm2 * (n1 - 1) * gm1 + (1 + k) * n2 * gm2 * gm3) / (n2 * gm2 * gt)
+    a2 += cgs1 * (c1 * (gds1 + gmm + (1 + k) * n2 * gm2) + c2 * (gds1 + (n1 - 1) * gm1 + gm2 + gm3)
+                  + cx * (gmm + k * (n2 - 1) * gm2 + gm3)) / (n2 * gm2 * gt)
+    a3 = cgs1 * (c1 * c2 + cx * (c1 + c2)) / (n2 * gm2 * gt)
+    b1 = k * beta * (c1 + cx * (1 - 1 / n2)) + k * cgs1 * (n2 * (n1 - 1) * gm1 + gds1 * (n2 - 1) - gmm) / (n2 * gt)
+    b2 = k * cgs1 * (c2 - cx * (n2 - 1)) / (n2 * gt)
+    return a0, a1, a2, a3, b1, b2
+
+
+def response(p, frequency):
+    """Copy current over the current into T at a frequency."""
+    a0, a1, a2, a3, b1, b2 = polynomial(p)
+    s = 2j * math.pi * frequency
+    return (-b1 * s + b2 * s * s) / (a0 + a1 * s + a2 * s * s + a3 * s ** 3)
 
 
 def closed_form(p):
-    """Centre frequency and Q of the pole polynomial alone."""
-    a0, a1, a2, _ = polynomial(p)
+    """Centre frequency and Q of the quadratic part of the pole polynomial."""
+    a0, a1, a2 = polynomial(p)[:3]
     if not (a0 > 0 and a1 > 0 and a2 > 0):
         raise MeasureError(f"pole polynomial {a0}, {a1}, {a2} is not that of a stable band-pass")
     return math.sqrt(a0 / a2) / (2 * math.pi), math.sqrt(a0 * a2) / a1
@@ -473,6 +490,7 @@ def figures(parameters, transistors, model, threshold_transistors_mv, threshold_
         "c1_pf": parameters["c1"] * 1e12,
         "c2_pf": parameters["c2"] * 1e12,
         "cx_ff": parameters["cx"] * 1e15,
+        "cgs1_ff": parameters["cgs1"] * 1e15,
         "gmm_pct_of_gm2": parameters["gmm"] / parameters["gm2"] * 100,
         "gds1_pct_of_gm2": parameters["gds1"] / parameters["gm2"] * 100,
         "amplifier_gain": parameters["gain"],

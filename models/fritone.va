@@ -8,8 +8,8 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
     inout inp, inn, bp, vint, cmp, vdd, vss;
     electrical inp, inn, bp, vint, cmp, vdd, vss;
 
-    // biquad states of each half: x and w = tau dx/dt
-    electrical xp, wp, xn, wn;
+    // biquad states of each half: x, w = tau dx/dt and u = tau dw/dt
+    electrical xp, wp, up, xn, wn, un;
     // servo, band limit and comparator states
     electrical servo, band, hyst;
 
@@ -34,6 +34,7 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
     parameter real c2      = 1.1e-12 from (0:inf);
     parameter real cx      = 40e-15  from [0:inf);
     parameter real gmm     = 0;
+    parameter real cgs1    = 0       from [0:inf);
 
     // current amplifier and servo
     parameter real gain    = 5       from (0:inf);
@@ -60,7 +61,7 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
     // unit conductance of the state nodes
     parameter real gunit   = 1e-6    from (0:inf);
 
-    real gt, beta, g3e, a0, a1, a2, b1;
+    real gt, beta, g3e, a0, a1, a2, a3, b1, b2;
     real vd, igm, copyp, copyn, d, y, irect, isink, target;
 
     analog begin
@@ -69,8 +70,8 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
         // Pole polynomial of a half
         // ==============================================================
 
-        // a0 + a1 s + a2 s^2, with Cx bridging n and m, gds1 from m to T
-        // and gmm from m to VSS; for gds1 = gmm = cx = 0 and n2 = 1 it is
+        // a0 + a1 s + a2 s^2 with Cx bridging n and m, gds1 from m to T and
+        // gmm from m to VSS. For gds1 = gmm = cx = 0 and n2 = 1 it is
         // g3e + s (C1 (1+k) + C2) + s^2 C1 C2 / gm2.
         gt   = n1 * gm1 + gm3 + gds1;
         beta = (n1 * gm1 + gds1) / gt;
@@ -81,8 +82,19 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
              + cx * k * (1 - 1 / n2);
         a2   = (c1 * c2 + cx * (c1 + c2)) / (n2 * gm2);
 
-        // copy current over the current into T: - b1 s / (a0 + a1 s + a2 s^2)
-        b1   = k * beta * (c1 + cx * (1 - 1 / n2));
+        // M1's gate-source capacitance from n to T. It feeds the current into
+        // T forward onto n, which lowers the band-pass gain by some 7%, and
+        // adds a third pole near gt / cgs1, far above the band.
+        a1   = a1 + cgs1 * (gds1 * gmm + k * gds1 * gm2 * (n2 - 1) + gds1 * gm3
+                            + gmm * ((n1 - 1) * gm1 + gm2 + gm3)
+                            + k * n2 * gm2 * (n1 - 1) * gm1 + (1 + k) * n2 * gm2 * gm3) / (n2 * gm2 * gt);
+        a2   = a2 + cgs1 * (c1 * (gds1 + gmm + (1 + k) * n2 * gm2) + c2 * (gds1 + (n1 - 1) * gm1 + gm2 + gm3)
+                            + cx * (gmm + k * (n2 - 1) * gm2 + gm3)) / (n2 * gm2 * gt);
+        a3   = cgs1 * (c1 * c2 + cx * (c1 + c2)) / (n2 * gm2 * gt);
+
+        // copy current over the current into T: (- b1 s + b2 s^2) / (a0 + a1 s + a2 s^2 + a3 s^3)
+        b1   = k * beta * (c1 + cx * (1 - 1 / n2)) + k * cgs1 * (n2 * (n1 - 1) * gm1 + gds1 * (n2 - 1) - gmm) / (n2 * gt);
+        b2   = k * cgs1 * (c2 - cx * (n2 - 1)) / (n2 * gt);
 
         // ==============================================================
         // Transconductor
@@ -97,13 +109,15 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
         // Biquad halves
         // ==============================================================
 
-        I(xp) <+ a0 * V(xp) + a1 / tau * V(wp) + a2 / tau * ddt(V(wp)) - igm;
+        I(xp) <+ a0 * V(xp) + a1 / tau * V(wp) + a2 / (tau * tau) * V(up) + a3 / (tau * tau) * ddt(V(up)) - igm;
         I(wp) <+ gunit * (V(wp) - tau * ddt(V(xp)));
-        I(xn) <+ a0 * V(xn) + a1 / tau * V(wn) + a2 / tau * ddt(V(wn)) + igm;
+        I(up) <+ gunit * (V(up) - tau * ddt(V(wp)));
+        I(xn) <+ a0 * V(xn) + a1 / tau * V(wn) + a2 / (tau * tau) * V(un) + a3 / (tau * tau) * ddt(V(un)) + igm;
         I(wn) <+ gunit * (V(wn) - tau * ddt(V(xn)));
+        I(un) <+ gunit * (V(un) - tau * ddt(V(wn)));
 
-        copyp = -b1 / tau * V(wp);
-        copyn = -b1 / tau * V(wn);
+        copyp = -b1 / tau * V(wp) + b2 / (tau * tau) * V(up);
+        copyn = -b1 / tau * V(wn) + b2 / (tau * tau) * V(un);
         d     = copyp - copyn;
         // A bench holds bp at VSS to read d. The leak keeps an open bp defined.
         I(bp, vss) <+ d + gunit * V(bp, vss);
