@@ -31,7 +31,9 @@ Block benches are run while designing and are not part of CI.
      - ``q`` 1.294 to 1.354 at every corner and 1.302 and 1.345 at the two
        crossings, extracted core. ``biquad_block`` prints the closed-form Q
        from measured gm1, gm2, gm3, Cx and the conductance at m beside the
-       measured one (schematic, within 3%). The model's Q is not built yet.
+       measured one (schematic, within 3%). The model bench's Q from the
+       probed parameters is 1.320, 1.350 and 1.284 against the transistors'
+       1.328, 1.356 and 1.296 at tt, ss_cold and ff_hot (extracted core).
    * - R2
      - Copy DC mismatch after the gain reached the rectifier near I_th, so
        about 15% of samples woke with no input.

@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------
 """Model bench: the Verilog-A model's parameters measured on the transistor blocks at one corner.
 
-Each biquad half is probed in .ac at 500 kHz by a current injected at T, n and m in turn. The
-node voltages and the copy current of the three runs give the half's admittance matrix, from
-which the parameters of the pole polynomial follow without a device name. The same run gives
+The biquad is probed in .ac at 500 kHz by a current pushed into T, n or m of half p and drawn
+from the same node of half n, so that the bias line the halves share stays still. The node
+voltages and the copy currents of the three runs give the differential half's admittance matrix,
+from which the parameters of the pole polynomial follow without a device name. The same run gives
 the transistors' band-pass response, the transconductance and the amplifier's band shape. The
 threshold deck supplies I_th and the rectifier transfer, and a block deck the transconductor's
 limit and the comparator's trip levels. The fitted card is written into the run folder, and the
@@ -465,10 +466,11 @@ def run(folder, header, netlist, vdd, temp, corner):
     held = required(printed(log), [f"hold{index}" for index in range(len(threshold_bench.AMPLITUDES))])
     model_threshold = threshold(threshold_bench.AMPLITUDES, [current - held[0] for current in held], -held[0])
 
-    return parameters, transistors, model, threshold_figures["threshold_mv"], model_threshold * 1e3
+    rectifier = ith / difference
+    return parameters, rectifier, transistors, model, threshold_figures["threshold_mv"], model_threshold * 1e3
 
 
-def figures(parameters, transistors, model, threshold_transistors_mv, threshold_model_mv):
+def figures(parameters, rectifier, transistors, model, threshold_transistors_mv, threshold_model_mv):
     closed_f0, closed_q = closed_form(parameters)
     return {
         "f0_error_pct": abs(model["f0"] / transistors["f0"] - 1) * 100,
@@ -481,6 +483,8 @@ def figures(parameters, transistors, model, threshold_transistors_mv, threshold_
         "threshold_model_mv": threshold_model_mv,
         "threshold_transistors_mv": threshold_transistors_mv,
         "gmi_us": parameters["gmi"] * 1e6,
+        "ilim_ua": parameters["ilim"] * 1e6,
+        "cin_ff": parameters["cin"] * 1e15,
         "gm1_us": parameters["gm1"] * 1e6,
         "gm2_us": parameters["gm2"] * 1e6,
         "gm3_us": parameters["gm3"] * 1e6,
@@ -493,6 +497,7 @@ def figures(parameters, transistors, model, threshold_transistors_mv, threshold_
         "cgs1_ff": parameters["cgs1"] * 1e15,
         "gmm_pct_of_gm2": parameters["gmm"] / parameters["gm2"] * 100,
         "gds1_pct_of_gm2": parameters["gds1"] / parameters["gm2"] * 100,
+        "rect_transfer": rectifier,
         "amplifier_gain": parameters["gain"],
         "band_limit_mhz": parameters["fband"] / 1e6,
         "servo_corner_khz": parameters["fservo"] / 1e3,
