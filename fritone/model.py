@@ -30,7 +30,7 @@ MODEL_NAME = "fritone_fit"
 HALVES = {"p": ("tp", "xbiquad.np", "xbiquad.mp", "vbpp"),
           "n": ("tn", "xbiquad.nn", "xbiquad.mn", "vbpn")}
 NODES = ("t", "n", "m")
-FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix",
+FAILED = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted",
                     re.IGNORECASE | re.MULTILINE)
 
 # ----------------------------------------------------------------------

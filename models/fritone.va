@@ -148,7 +148,7 @@ module fritone_model(inp, inn, bp, vint, cmp, vdd, vss);
         // Comparator
         // ==============================================================
 
-        // hyst moves from 0 to 1; while it is high the trip level falls by vhyst
+        // hyst moves between 0 and 1, and the trip level falls by vhyst while it is high
         target = 0.5 * (1 + tanh((V(vint, vss) - vtrip + vhyst * V(hyst)) / vsmooth));
         I(hyst) <+ gunit * (V(hyst) - target + tcmp * ddt(V(hyst)));
         I(cmp, vss) <+ (V(cmp, vss) - V(hyst) * V(vdd, vss)) / 1e3;

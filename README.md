@@ -142,6 +142,7 @@ machine.
 | signoff | the project's sign-off, which runs every bench at every corner and holds each figure to its limit |
 | ngspice 45 | every simulation, with the kit's models |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
+| OpenVAF | compiles the Verilog-A model into `build/models/fritone.osdi` (`make model`, part of `make build`), which every simulation loads |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models and standard cells |
 | Python 3 with numpy, matplotlib and pytest | measurement code, gm/ID sweeps, plots and tests |
 | gdstk | the layout of the biquad core |
@@ -159,6 +160,7 @@ The repository is laid out as below.
 |---|---|
 | `spice/` | one subcircuit for each block, `fritone.spice` the channel, `fritone_seq.spice` generated from the RTL |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog and its Yosys script |
+| `models/` | the channel's Verilog-A model, described in `doc/model.rst` |
 | `benches/` | ngspice decks of the sign-off rows and the block benches |
 | `fritone/` | measurement code that the benches call |
 | `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
