@@ -101,8 +101,8 @@ rectified current reaches I_th at the transistors' peak copy difference at
 threshold. The transistors' rectified mean bends near zero, where the
 class-AB rectifier's followers are barely biased. At tt it is 2.27 times the
 peak copy difference at threshold and 2.42 times at 6 mV, so above threshold
-the model's rectified current is up to 7% low, while below about 2 mV it is
-higher than the transistors'. vknee, vtop, vsmooth, tcmp, ismooth, tau and
+the model's rectified current is up to 7% low, while below it the model's
+is higher (16.1 against 11.0 nA at 2 mV). vknee, vtop, vsmooth, tcmp, ismooth, tau and
 gunit keep their defaults.
 
 The bench writes the card into its run folder as fritone_model.spice, under
