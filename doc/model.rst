@@ -98,10 +98,10 @@ rising and falling trip levels from a slow triangle.
 The amplifier's output current is not reachable at a pin, so gain carries
 the rectifier's ratio and rect is 1. gain is set so that the model's mean
 rectified current reaches I_th at the transistors' peak copy difference at
-threshold. The transistors' rectified mean bends near zero, where the class-
-AB rectifier's followers are barely biased. At tt it is 2.27 times the peak
-copy difference at threshold and 2.42 times at 6 mV, so above threshold the
-model's rectified current is up to 7% low, while below it the model's is
+threshold. The transistors' rectified mean bends near zero, where the
+class-AB rectifier's followers are barely biased. At tt it is 2.27 times the
+peak copy difference at threshold and 2.42 times at 6 mV, so above threshold
+the model's rectified current is up to 7% low, while below it the model's is
 higher (16.1 against 11.0 nA at 2 mV). vknee, vtop, vsmooth, tcmp, ismooth,
 tau and gunit keep their defaults.
 
