@@ -179,6 +179,7 @@ machine.
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | Icarus Verilog 13 | the sequencer's testbench and reset test |
 | OpenROAD and its flow scripts (`$FLOW_HOME`) | place and route of the sequencer, and its timing at each corner |
+| OpenVAF | compiles the Verilog-A model into `build/models/fritone.osdi` (`make model`, part of `make build`), which every simulation loads |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models and standard cells |
 | Python 3 with numpy, matplotlib and pytest | measurement code, gm/ID sweeps, plots and tests |
 | gdstk | the layout of the biquad core |
@@ -197,6 +198,7 @@ The repository is laid out as below.
 | `spice/` | one subcircuit for each block, `fritone.spice` the channel, `fritone_seq.spice` generated from the RTL |
 | `rtl/`, `syn/` | the sequencer in SystemVerilog and its Yosys script |
 | `flow/` | the sequencer's flow script, its settings, constraints and per-corner timing script |
+| `models/` | the channel's Verilog-A model, described in `doc/model.rst` |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, and in `benches/logic/` the sequencer's SystemVerilog benches |
 | `fritone/` | measurement code that the benches call |
 | `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
