@@ -9,7 +9,8 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update gds layout-png bench demo crossings test check clean
+.PHONY: all build gmid seq seq-update gds layout-png bench demo crossings records records-bandpass \
+	records-wake records-threshold plots test check clean
 
 all: build
 
@@ -68,6 +69,50 @@ crossings: build
 		headroom biquad_ac threshold wake_6mv idle_noise --corner $(CROSSINGS) --out build/signoff/crossings
 	-signoff sim signoff/crossings/fritone_crossings.toml biquad_block --schematic \
 		--corner $(CROSSINGS) --out build/signoff/crossings_core
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+# Datasheet records, outside CI. Each target runs its benches into a run
+# folder of its own, then writes a CSV in doc/records/ whose first line gives
+# the command and the netlist. A run that fails is a row of the record, so
+# make goes on past signoff's exit status and stops on the record's.
+RECORDS     := signoff/records/fritone_records.toml
+RECORD_RUNS := build/signoff/records
+AMPLITUDES  := 3m 3.5m 4m 5m 6m 8m 12m 20m
+SAMPLES     := 40
+EXTRACTED   := transistors with the extracted core and the other blocks as schematics
+
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+records: records-bandpass records-wake records-threshold
+
+records-bandpass: build
+	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
+	$(PYTHON) -m fritone.records \
+		--comment "make records-bandpass: signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot; $(EXTRACTED)" \
+		bandpass $(RECORD_RUNS)-bandpass/spec/biquad_ac --corners tt ss_cold ff_hot \
+		--out doc/records/bandpass.csv --summary doc/records/bandpass_summary.csv
+
+records-wake: build
+	-signoff sim $(RECORDS) wake_sweep --corner tt --at amp=$(subst $(space),$(comma),$(AMPLITUDES)) \
+		-j 2 --out $(RECORD_RUNS)-wake
+	$(PYTHON) -m fritone.records \
+		--comment "make records-wake: signoff sim $(RECORDS) wake_sweep --corner tt --at amp=$(subst $(space),$(comma),$(AMPLITUDES)); $(EXTRACTED)" \
+		wake $(RECORD_RUNS)-wake/spec/wake_sweep --corner tt --amplitudes $(AMPLITUDES) \
+		--start 50e-6 --stop 250e-6 --vdd 1.8 --out doc/records/wake_latency.csv
+
+records-threshold: build
+	-signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES) -j 2 --out $(RECORD_RUNS)-threshold
+	$(PYTHON) -m fritone.records \
+		--comment "make records-threshold: signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES); $(EXTRACTED)" \
+		threshold $(RECORD_RUNS)-threshold/spec/threshold --corner tt --samples $(SAMPLES) \
+		--out doc/records/threshold_samples.csv
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --records doc/records --out doc
 
 # ----------------------------------------------------------------------
 # Checks

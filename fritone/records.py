@@ -1,0 +1,221 @@
+# ----------------------------------------------------------------------
+# records.py  datasheet records from signoff run folders
+# ----------------------------------------------------------------------
+"""Gather the runs of one records target into a CSV file.
+
+Every run that was asked for gets a row. A run that left no usable output is written
+as failed, with the reason, so that a gap in a curve is always explained in its record.
+"""
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from fritone.channel import printed
+from fritone.measure import MeasureError, bandpass, read_wrdata, rising_edges
+
+LOGIC_HIGH = 0.5
+
+
+# ----------------------------------------------------------------------
+# Single runs
+# ----------------------------------------------------------------------
+
+def bandpass_curve(path):
+    """Frequency, magnitude and phase (degrees) of the copy difference from biquad.txt."""
+    frequency, (real, imaginary) = read_wrdata(path, 2)
+    return frequency, np.hypot(real, imaginary), np.degrees(np.arctan2(imaginary, real))
+
+
+def wake_latency(path, start, stop, vdd):
+    """First WAKE edge after start, in seconds from start, or None for no wake.
+
+    WAKE already high at start is an error rather than a latency, and so is a run that
+    ends before stop, because it cannot show that the burst never woke the channel.
+    """
+    time, (flag,) = read_wrdata(path, 1)
+    level = LOGIC_HIGH * vdd
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: the run ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:g} us")
+    if np.interp(start, time, flag) > level:
+        raise MeasureError(f"{path}: WAKE is high at the burst's start")
+    edges = rising_edges(time, flag, level, start=start)
+    if not edges or edges[0] > stop:
+        return None
+    return edges[0] - start
+
+
+def sample_figures(path, names):
+    """Named figures that a command bench printed in one run's log."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: missing")
+    values = printed(path.read_text())
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} missing")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"{path}: {', '.join(bad)} not finite")
+    return {name: values[name] for name in names}
+
+
+def spice_number(text):
+    """A SPICE value such as 3.5m or 20u as a float."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    lowered = text.strip().lower()
+    for suffix in sorted(scales, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * scales[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise MeasureError(f"{text!r} is not a number") from None
+
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+
+def bandpass_records(folder, corners, thin=4):
+    """Curve rows and summary rows, from each corner's folder of a biquad_ac run."""
+    curve, summary = [], []
+    for corner in corners:
+        try:
+            frequency, magnitude, phase = bandpass_curve(Path(folder) / corner / "biquad.txt")
+            result = bandpass(frequency, magnitude)
+        except MeasureError as error:
+            curve.append([corner, "", "", "", f"failed: {error}"])
+            summary.append([corner, "", "", "", f"failed: {error}"])
+            continue
+        for k in range(0, len(frequency), thin):
+            curve.append([corner, f"{frequency[k]:.5g}", f"{magnitude[k] * 1e6:.5g}", f"{phase[k]:.2f}", "ok"])
+        summary.append([corner, f"{result['f0'] / 1e3:.1f}", f"{result['q']:.3f}",
+                        f"{result['peak'] * 1e6:.4g}", "ok"])
+    return curve, summary
+
+
+def wake_records(folder, corner, amplitudes, start, stop, vdd):
+    rows = []
+    for amplitude in amplitudes:
+        run = Path(folder) / f"{corner}_amp_{amplitude}" / "wake.txt"
+        millivolts = f"{spice_number(amplitude) * 1e3:g}"
+        try:
+            latency = wake_latency(run, start, stop, vdd)
+        except MeasureError as error:
+            rows.append([millivolts, "", f"failed: {error}"])
+            continue
+        if latency is None:
+            rows.append([millivolts, "", f"no wake within {(stop - start) * 1e6:g} us"])
+        else:
+            rows.append([millivolts, f"{latency * 1e6:.2f}", "wake"])
+    return rows
+
+
+THRESHOLD_FIGURES = ["threshold_mv", "threshold_stepped_mv", "bandpass_gain_ua_per_v", "ith_na",
+                     "idle_rect_na", "servo_na"]
+
+
+def threshold_records(folder, corner, samples):
+    rows = []
+    for sample in range(1, samples + 1):
+        log = Path(folder) / f"{corner}_sample_{sample}" / "command.log"
+        try:
+            values = sample_figures(log, THRESHOLD_FIGURES)
+        except MeasureError as error:
+            rows.append([str(sample)] + [""] * len(THRESHOLD_FIGURES) + [f"failed: {error}"])
+            continue
+        rows.append([str(sample)] + [f"{values[name]:.4g}" for name in THRESHOLD_FIGURES] + ["ok"])
+    return rows
+
+
+def write_record(path, comment, header, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        stream.write(f"# {comment}\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def read_record(path):
+    """Header and rows of a record, after its comment lines."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: no header")
+    table = list(csv.reader(lines))
+    header, rows = table[0], table[1:]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}: row {number} has {len(row)} fields, expected {len(header)}")
+    return header, rows
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def failures(rows):
+    return sum(1 for row in rows if row[-1].startswith("failed"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--comment", required=True, help="first line of the record: command and source")
+    commands = parser.add_subparsers(dest="record", required=True)
+
+    command = commands.add_parser("bandpass")
+    command.add_argument("folder")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("--summary", required=True)
+
+    command = commands.add_parser("wake")
+    command.add_argument("folder")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--amplitudes", nargs="+", required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--out", required=True)
+
+    command = commands.add_parser("threshold")
+    command.add_argument("folder")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--out", required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.record == "bandpass":
+            curve, summary = bandpass_records(args.folder, args.corners)
+            write_record(args.out, args.comment,
+                         ["corner", "frequency_hz", "gain_ua_per_v", "phase_deg", "result"], curve)
+            write_record(args.summary, args.comment, ["corner", "f0_khz", "q", "peak_ua_per_v", "result"], summary)
+            failed = failures(summary)
+        elif args.record == "wake":
+            rows = wake_records(args.folder, args.corner, args.amplitudes, args.start, args.stop, args.vdd)
+            write_record(args.out, args.comment, ["amplitude_mv", "latency_us", "result"], rows)
+            failed = failures(rows)
+        else:
+            rows = threshold_records(args.folder, args.corner, args.samples)
+            write_record(args.out, args.comment, ["sample"] + THRESHOLD_FIGURES + ["result"], rows)
+            failed = failures(rows)
+    except MeasureError as error:
+        sys.exit(f"records: {error}")
+    if failed:
+        sys.exit(f"records: {failed} failed runs, written to the record")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------
+# test_records.py  datasheet records from known run folders
+# ----------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from fritone import records
+from fritone.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "records"
+
+
+def place(folder, run, case, name):
+    (folder / run).mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / case, folder / run / name)
+
+
+# ----------------------------------------------------------------------
+# Band-pass
+# ----------------------------------------------------------------------
+
+def test_bandpass_summary_of_a_known_biquad(tmp_path):
+    place(tmp_path, "tt", "biquad_known.txt", "biquad.txt")
+    curve, summary = records.bandpass_records(tmp_path, ["tt"], thin=1)
+    corner, f0, q, peak, result = summary[0]
+    assert result == "ok"
+    assert float(f0) == pytest.approx(500.0, rel=0.01)
+    assert float(q) == pytest.approx(1.5, rel=0.03)
+    assert float(peak) == pytest.approx(1.0, rel=0.01)
+    assert len(curve) == 41
+
+
+def test_bandpass_phase_leads_below_the_centre(tmp_path):
+    place(tmp_path, "tt", "biquad_known.txt", "biquad.txt")
+    curve, _ = records.bandpass_records(tmp_path, ["tt"], thin=1)
+    assert float(curve[0][3]) == pytest.approx(86.15, abs=0.2)
+    assert float(curve[-1][3]) == pytest.approx(-86.15, abs=0.2)
+
+
+def test_bandpass_missing_corner_is_a_failed_row(tmp_path):
+    place(tmp_path, "tt", "biquad_known.txt", "biquad.txt")
+    curve, summary = records.bandpass_records(tmp_path, ["tt", "ss_cold"])
+    assert summary[0][-1] == "ok"
+    assert summary[1][0] == "ss_cold" and summary[1][-1].startswith("failed")
+    assert curve[-1][-1].startswith("failed")
+
+
+def test_bandpass_garbled_file_is_a_failed_row(tmp_path):
+    place(tmp_path, "tt", "record_garbled.csv", "biquad.txt")
+    _, summary = records.bandpass_records(tmp_path, ["tt"])
+    assert summary[0][-1].startswith("failed")
+
+
+# ----------------------------------------------------------------------
+# Wake latency
+# ----------------------------------------------------------------------
+
+def test_wake_latency_is_the_first_edge_after_the_start():
+    latency = records.wake_latency(CASES / "wake_edge.txt", 50e-6, 250e-6, 1.8)
+    assert latency == pytest.approx(21e-6, abs=0.1e-6)
+
+
+def test_wake_latency_later_start_takes_the_next_edge():
+    latency = records.wake_latency(CASES / "wake_edge.txt", 85e-6, 250e-6, 1.8)
+    assert latency == pytest.approx(5e-6, abs=0.1e-6)
+
+
+def test_no_wake_is_none():
+    assert records.wake_latency(CASES / "wake_none.txt", 50e-6, 250e-6, 1.8) is None
+
+
+@pytest.mark.parametrize("case", ["wake_short.txt", "wake_early.txt", "missing.txt", "record_garbled.csv"])
+def test_wake_runs_that_show_nothing_fail(case):
+    with pytest.raises(MeasureError):
+        records.wake_latency(CASES / case, 50e-6, 250e-6, 1.8)
+
+
+def test_wake_records_label_every_amplitude(tmp_path):
+    place(tmp_path, "tt_amp_5m", "wake_edge.txt", "wake.txt")
+    place(tmp_path, "tt_amp_3m", "wake_none.txt", "wake.txt")
+    rows = records.wake_records(tmp_path, "tt", ["3m", "5m", "20m"], 50e-6, 250e-6, 1.8)
+    assert rows[0] == ["3", "", "no wake within 200 us"]
+    assert rows[1] == ["5", "21.00", "wake"]
+    assert rows[2][0] == "20" and rows[2][2].startswith("failed")
+
+
+@pytest.mark.parametrize("text, value", [("3.5m", 3.5e-3), ("20u", 20e-6), ("1meg", 1e6), ("2.2", 2.2)])
+def test_spice_numbers(text, value):
+    assert records.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_garbled():
+    with pytest.raises(MeasureError):
+        records.spice_number("5mv")
+
+
+# ----------------------------------------------------------------------
+# Threshold samples
+# ----------------------------------------------------------------------
+
+def test_sample_figures_keep_their_sign():
+    values = records.sample_figures(CASES / "sample_log.txt", records.THRESHOLD_FIGURES)
+    assert values["threshold_mv"] == pytest.approx(3.115)
+    assert values["servo_na"] == pytest.approx(-17.73)
+
+
+@pytest.mark.parametrize("case", ["sample_log_cut.txt", "missing.txt"])
+def test_sample_figures_cut_or_missing_fail(case):
+    with pytest.raises(MeasureError):
+        records.sample_figures(CASES / case, records.THRESHOLD_FIGURES)
+
+
+def test_threshold_records_and_exit_status(tmp_path):
+    place(tmp_path, "tt_sample_1", "sample_log.txt", "command.log")
+    place(tmp_path, "tt_sample_3", "sample_log_cut.txt", "command.log")
+    out = tmp_path / "samples.csv"
+    with pytest.raises(SystemExit) as stop:
+        records.main(["--comment", "test", "threshold", str(tmp_path), "--samples", "3", "--out", str(out)])
+    assert "2 failed" in str(stop.value)
+    header, rows = records.read_record(out)
+    assert out.read_text().startswith("# test\n")
+    assert [row[-1] == "ok" for row in rows] == [True, False, False]
+    assert rows[0][header.index("threshold_mv")] == "3.115"
+
+
+# ----------------------------------------------------------------------
+# Record files
+# ----------------------------------------------------------------------
+
+def test_record_round_trip(tmp_path):
+    path = tmp_path / "record.csv"
+    records.write_record(path, "made here", ["a", "b"], [["1", "x"], ["2", "y"]])
+    assert records.read_record(path) == (["a", "b"], [["1", "x"], ["2", "y"]])
+
+
+@pytest.mark.parametrize("case", ["record_garbled.csv", "missing.csv"])
+def test_record_garbled_or_missing_fails(case):
+    with pytest.raises(MeasureError):
+        records.read_record(CASES / case)
