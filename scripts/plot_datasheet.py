@@ -81,8 +81,7 @@ def plot_wake(records, target):
     if failed:
         axis.plot(column(header, failed, "amplitude_mv"), [0] * len(failed), "s", color="k",
                   label="run failed")
-    axis.axhline(40, color="0.5", linestyle="--", linewidth=0.8)
-    axis.text(19.5, 41, "40 us limit at 5 mV", ha="right", fontsize=8, color="0.4")
+    axis.plot([5, 6], [40, 60], "v", color="0.4", label="limits at 5 mV (tt) and 6 mV (every corner)")
     axis.set_xscale("log")
     axis.set_xticks([3, 4, 5, 6, 8, 12, 20])
     axis.set_xticklabels(["3", "4", "5", "6", "8", "12", "20"])
@@ -108,6 +107,8 @@ def plot_threshold(records, target):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.hist(values, bins=np.arange(2.2, 3.8 + 0.05, 0.05), color="C0", edgecolor="white")
     axis.axvline(mean, color="k", linewidth=0.8)
+    axis.axvspan(2.2, 3.8, color="0.93", zorder=0, label="window, 2.2 to 3.8 mV")
+    axis.legend(fontsize=8, loc="upper right")
     axis.set_xlim(2.1, 3.9)
     axis.set_xlabel("detection threshold, differential peak at 500 kHz (mV)")
     axis.set_ylabel("samples")
