@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 export TMPDIR := /tmp
 
 .PHONY: all build gmid seq seq-update gds layout-png bench demo crossings records records-bandpass \
-	records-wake records-threshold plots test check clean
+	records-wake records-threshold records-linearity plots test check clean
 
 all: build
 
@@ -80,6 +80,7 @@ crossings: build
 RECORDS     := signoff/records/fritone_records.toml
 RECORD_RUNS := build/signoff/records
 AMPLITUDES  := 3m 3.5m 4m 5m 6m 8m 12m 20m
+TONES       := 2m 5m 10m 15m 20m
 SAMPLES     := 40
 EXTRACTED   := transistors with the extracted core and the other blocks as schematics
 
@@ -87,7 +88,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-records: records-bandpass records-wake records-threshold
+records: records-bandpass records-wake records-threshold records-linearity
 
 records-bandpass: build
 	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
@@ -110,6 +111,14 @@ records-threshold: build
 		--comment "make records-threshold: signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES); $(EXTRACTED)" \
 		threshold $(RECORD_RUNS)-threshold/spec/threshold --corner tt --samples $(SAMPLES) \
 		--out doc/records/threshold_samples.csv
+
+records-linearity: build
+	-signoff sim $(RECORDS) hd2_sweep --corner tt --at amp=$(subst $(space),$(comma),$(TONES)) \
+		-j 2 --out $(RECORD_RUNS)-linearity
+	$(PYTHON) -m fritone.records \
+		--comment "make records-linearity: signoff sim $(RECORDS) hd2_sweep --corner tt --at amp=$(subst $(space),$(comma),$(TONES)); $(EXTRACTED)" \
+		linearity $(RECORD_RUNS)-linearity/spec/hd2_sweep --corner tt --amplitudes $(TONES) \
+		--settle 40e-6 --out doc/records/linearity.csv
 
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --records doc/records --out doc

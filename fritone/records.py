@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from fritone.channel import printed
-from fritone.measure import MeasureError, bandpass, read_wrdata, rising_edges
+from fritone.measure import MeasureError, bandpass, harmonic_rejection, read_wrdata, rising_edges
 
 LOGIC_HIGH = 0.5
 
@@ -46,6 +46,16 @@ def wake_latency(path, start, stop, vdd):
     if not edges or edges[0] > stop:
         return None
     return edges[0] - start
+
+
+def copy_rejections(path, settle, frequency=500e3):
+    """Second harmonic rejection (dB) of each copy current and of their difference."""
+    time, (positive, negative) = read_wrdata(path, 2)
+    keep = time >= settle
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"{path}: nothing after {settle * 1e6:g} us")
+    signals = (positive[keep], negative[keep], positive[keep] - negative[keep])
+    return [harmonic_rejection(time[keep], signal, frequency) for signal in signals]
 
 
 def sample_figures(path, names):
@@ -115,6 +125,20 @@ def wake_records(folder, corner, amplitudes, start, stop, vdd):
             rows.append([millivolts, "", f"no wake within {(stop - start) * 1e6:g} us"])
         else:
             rows.append([millivolts, f"{latency * 1e6:.2f}", "wake"])
+    return rows
+
+
+def linearity_records(folder, corner, amplitudes, settle):
+    rows = []
+    for amplitude in amplitudes:
+        run = Path(folder) / f"{corner}_amp_{amplitude}" / "hd2.txt"
+        millivolts = f"{spice_number(amplitude) * 1e3:g}"
+        try:
+            rejections = copy_rejections(run, settle)
+        except MeasureError as error:
+            rows.append([millivolts, "", "", "", f"failed: {error}"])
+            continue
+        rows.append([millivolts] + [f"{value:.1f}" for value in rejections] + ["ok"])
     return rows
 
 
@@ -189,6 +213,13 @@ def main(argv=None):
     command.add_argument("--vdd", type=float, required=True)
     command.add_argument("--out", required=True)
 
+    command = commands.add_parser("linearity")
+    command.add_argument("folder")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--amplitudes", nargs="+", required=True)
+    command.add_argument("--settle", type=float, required=True)
+    command.add_argument("--out", required=True)
+
     command = commands.add_parser("threshold")
     command.add_argument("folder")
     command.add_argument("--corner", default="tt")
@@ -206,6 +237,10 @@ def main(argv=None):
         elif args.record == "wake":
             rows = wake_records(args.folder, args.corner, args.amplitudes, args.start, args.stop, args.vdd)
             write_record(args.out, args.comment, ["amplitude_mv", "latency_us", "result"], rows)
+            failed = failures(rows)
+        elif args.record == "linearity":
+            rows = linearity_records(args.folder, args.corner, args.amplitudes, args.settle)
+            write_record(args.out, args.comment, ["amplitude_mv", "bpp_db", "bpn_db", "difference_db", "result"], rows)
             failed = failures(rows)
         else:
             rows = threshold_records(args.folder, args.corner, args.samples)

@@ -120,7 +120,32 @@ def plot_threshold(records, target):
     save(figure, target)
 
 
-PLOTS = {"bandpass": plot_bandpass, "wake_latency": plot_wake, "threshold_histogram": plot_threshold}
+# ----------------------------------------------------------------------
+# Second harmonic
+# ----------------------------------------------------------------------
+
+def plot_linearity(records, target):
+    header, rows = read_record(records / "linearity.csv")
+    good = ok(rows)
+    amplitude = column(header, good, "amplitude_mv")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, label in (("bpp_db", "band-pass output BPP"), ("bpn_db", "band-pass output BPN"),
+                        ("difference_db", "copy difference d")):
+        axis.plot(amplitude, column(header, good, name), "o-", label=label)
+    axis.plot([10], [40], "v", color="0.4", label="stretch goal at 10 mV, one output")
+    axis.set_xscale("log")
+    axis.set_xticks([2, 5, 10, 20])
+    axis.set_xticklabels(["2", "5", "10", "20"])
+    axis.set_xlabel("tone amplitude at 500 kHz, differential peak (mV)")
+    axis.set_ylabel("fundamental over second harmonic (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Second harmonic rejection, tt, 1.8 V, 27 C (transistors, extracted core)", fontsize=9)
+    save(figure, target)
+
+
+PLOTS = {"bandpass": plot_bandpass, "wake_latency": plot_wake, "threshold_histogram": plot_threshold,
+         "linearity": plot_linearity}
 
 
 def main():

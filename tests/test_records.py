@@ -4,6 +4,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from fritone import records
@@ -139,3 +140,34 @@ def test_record_round_trip(tmp_path):
 def test_record_garbled_or_missing_fails(case):
     with pytest.raises(MeasureError):
         records.read_record(CASES / case)
+
+
+# ----------------------------------------------------------------------
+# Second harmonic
+# ----------------------------------------------------------------------
+
+def write_copies(path, second_positive, second_negative, periods=8, points=80):
+    time = np.arange(periods * points + 1) / (points * 500e3)
+    phase = 2 * np.pi * 500e3 * time
+    positive = np.sin(phase) + second_positive * np.sin(2 * phase)
+    negative = -np.sin(phase) + second_negative * np.sin(2 * phase)
+    rows = [f"{t:.9e} {p:.9e} {t:.9e} {n:.9e}" for t, p, n in zip(time, positive, negative)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_copy_rejections_of_each_half_and_the_difference(tmp_path):
+    write_copies(tmp_path / "hd2.txt", 0.1, 0.01)
+    positive, negative, difference = records.copy_rejections(tmp_path / "hd2.txt", 0.0)
+    assert positive == pytest.approx(20.0, abs=0.3)
+    assert negative == pytest.approx(40.0, abs=0.3)
+    assert difference == pytest.approx(26.9, abs=0.3)
+
+
+def test_linearity_records_keep_the_halves_apart(tmp_path):
+    (tmp_path / "tt_amp_10m").mkdir()
+    (tmp_path / "tt_amp_5m").mkdir()
+    write_copies(tmp_path / "tt_amp_10m" / "hd2.txt", 0.01, 0.1)
+    write_copies(tmp_path / "tt_amp_5m" / "hd2.txt", 0.1, 0.01)
+    rows = records.linearity_records(tmp_path, "tt", ["10m", "5m", "20m"], 0.0)
+    assert [row[1:3] for row in rows[:2]] == [["40.0", "20.0"], ["20.0", "40.0"]]
+    assert rows[2][0] == "20" and rows[2][-1].startswith("failed")
