@@ -10,6 +10,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -85,6 +86,7 @@ def plot_wake(records, target):
     axis.set_xscale("log")
     axis.set_xticks([3, 4, 5, 6, 8, 12, 20])
     axis.set_xticklabels(["3", "4", "5", "6", "8", "12", "20"])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("burst amplitude, differential peak (mV)")
     axis.set_ylabel("burst start to WAKE (us)")
     axis.grid(True, which="both", alpha=0.3)
@@ -136,6 +138,7 @@ def plot_linearity(records, target):
     axis.set_xscale("log")
     axis.set_xticks([2, 5, 10, 20])
     axis.set_xticklabels(["2", "5", "10", "20"])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("tone amplitude at 500 kHz, differential peak (mV)")
     axis.set_ylabel("fundamental over second harmonic (dB)")
     axis.grid(True, which="both", alpha=0.3)
