@@ -147,8 +147,36 @@ def plot_linearity(records, target):
     save(figure, target)
 
 
+# ----------------------------------------------------------------------
+# Interferer map
+# ----------------------------------------------------------------------
+
+def plot_interferers(records, target):
+    header, rows = read_record(records / "interferers.csv")
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.8), sharey=True)
+    for axis, (corner, label) in zip(axes, CORNERS.items()):
+        here = [row for row in rows if row[0] == corner]
+        for result, style in (("wake", dict(marker="o", color="C3", linestyle="none", markersize=4)),
+                              ("no wake", dict(marker="o", color="0.6", linestyle="none", markersize=4,
+                                               markerfacecolor="none")),
+                              ("failed", dict(marker="x", color="k", linestyle="none", markersize=5))):
+            chosen = [row for row in here if row[-1].startswith(result)]
+            axis.plot(column(header, chosen, "tone_khz"), column(header, chosen, "amplitude_mv"),
+                      label=result, **style)
+        axis.plot([150, 1500], [4, 4], "s", color="C0", markersize=9, markerfacecolor="none",
+                  label="4 mV reject cases")
+        axis.set_xscale("log")
+        axis.set_xlabel("tone frequency (kHz)")
+        axis.set_title(label, fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("tone amplitude, differential peak (mV)")
+    axes[0].legend(fontsize=7, loc="upper left")
+    figure.suptitle("Wake on a tone held for 200 us (model, parameters fitted at each corner)", fontsize=10)
+    save(figure, target)
+
+
 PLOTS = {"bandpass": plot_bandpass, "wake_latency": plot_wake, "threshold_histogram": plot_threshold,
-         "linearity": plot_linearity}
+         "linearity": plot_linearity, "interferers": plot_interferers}
 
 
 def main():
