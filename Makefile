@@ -127,6 +127,32 @@ records-linearity: build
 		linearity $(RECORD_RUNS)-linearity/spec/hd2_sweep --corner tt --amplitudes $(TONES) \
 		--settle 40e-6 --out doc/records/linearity.csv
 
+# The model sweeps read the cards that the model bench leaves at each corner.
+MODEL_RUNS    := $(RECORD_RUNS)-model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_VDD     := 1.8 1.62 1.98
+MODEL_FIT     := signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))
+MODEL_SOURCE  := model (Verilog-A) with the parameters fitted by $(MODEL_FIT) on the transistors with the extracted core
+MODEL_SWEEP    = $(PYTHON) -m fritone.model_records $(1) \
+		--comment "make records-$(1): python3 -m fritone.model_records $(1); $(MODEL_SOURCE)" \
+		--runs $(MODEL_RUNS)/spec/model --card fritone_model.spice --osdi build/models/fritone.osdi \
+		--corners $(MODEL_CORNERS) --vdd $(MODEL_VDD) --work $(MODEL_RUNS)-$(1) \
+		--out doc/records/$(1).csv
+
+records-model:
+	$(MAKE) records-model-fit
+	$(MAKE) records-interferers
+	$(MAKE) records-blockers
+
+records-model-fit: build
+	-$(MODEL_FIT) -j 2 --out $(MODEL_RUNS)
+
+records-interferers: build
+	$(call MODEL_SWEEP,interferers)
+
+records-blockers: build
+	$(call MODEL_SWEEP,blockers)
+
 plots:
 	$(PYTHON) scripts/plot_datasheet.py --records doc/records --out doc
 

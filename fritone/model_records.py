@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from fritone.measure import MeasureError, read_wrdata, rising_edges
+from fritone.model import checked
 from fritone.records import LOGIC_HIGH, write_record
 
 DECK = """Fritone model, {title}
@@ -73,8 +74,9 @@ def simulate(folder, name, text, osdi):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower() + result.stderr.lower():
-        raise MeasureError(f"{folder}: ngspice failed, see run.log")
+    if result.returncode != 0:
+        raise MeasureError(f"{folder}: ngspice exited {result.returncode}, see run.log")
+    checked(result.stdout + result.stderr, str(folder))
     return folder
 
 

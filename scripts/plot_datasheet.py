@@ -30,8 +30,8 @@ def ok(rows):
     return [row for row in rows if row[-1] == "ok"]
 
 
-def save(figure, path):
-    figure.tight_layout()
+def save(figure, path, bottom=0.0):
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
 
@@ -153,7 +153,7 @@ def plot_linearity(records, target):
 
 def plot_interferers(records, target):
     header, rows = read_record(records / "interferers.csv")
-    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.8), sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 4.2), sharey=True)
     for axis, (corner, label) in zip(axes, CORNERS.items()):
         here = [row for row in rows if row[0] == corner]
         for result, style in (("wake", dict(marker="o", color="C3", linestyle="none", markersize=4)),
@@ -166,13 +166,18 @@ def plot_interferers(records, target):
         axis.plot([150, 1500], [4, 4], "s", color="C0", markersize=9, markerfacecolor="none",
                   label="4 mV reject cases")
         axis.set_xscale("log")
+        axis.set_yscale("log")
+        axis.set_yticks([1, 2, 3, 4, 5, 6, 8, 10, 15, 20])
+        axis.set_yticklabels(["1", "2", "3", "4", "5", "6", "8", "10", "15", "20"])
+        axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
         axis.set_xlabel("tone frequency (kHz)")
         axis.set_title(label, fontsize=9)
-        axis.grid(True, which="both", alpha=0.3)
+        axis.grid(True, which="major", alpha=0.3)
     axes[0].set_ylabel("tone amplitude, differential peak (mV)")
-    axes[0].legend(fontsize=7, loc="upper left")
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=8, loc="lower center", ncol=4)
     figure.suptitle("Wake on a tone held for 200 us (model, parameters fitted at each corner)", fontsize=10)
-    save(figure, target)
+    save(figure, target, bottom=0.08)
 
 
 PLOTS = {"bandpass": plot_bandpass, "wake_latency": plot_wake, "threshold_histogram": plot_threshold,
