@@ -10,7 +10,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 export TMPDIR := /tmp
 
 .PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings records records-bandpass \
-	records-wake records-threshold records-linearity records-model records-model-fit records-interferers \
+	records-wake records-wake-corners records-threshold records-linearity records-model records-model-fit records-interferers \
 	records-blockers plots test check clean
 
 all: build
@@ -95,7 +95,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-records: records-bandpass records-wake records-threshold records-linearity
+records: records-bandpass records-wake records-wake-corners records-threshold records-linearity
 
 records-bandpass: build
 	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
@@ -109,8 +109,16 @@ records-wake: build
 		-j 2 --out $(RECORD_RUNS)-wake
 	$(PYTHON) -m fritone.records \
 		--comment "make records-wake: signoff sim $(RECORDS) wake_sweep --corner tt --at amp=$(subst $(space),$(comma),$(AMPLITUDES)); $(EXTRACTED)" \
-		wake $(RECORD_RUNS)-wake/spec/wake_sweep --corner tt --amplitudes $(AMPLITUDES) \
+		wake $(RECORD_RUNS)-wake/spec/wake_sweep --corners tt --amplitudes $(AMPLITUDES) \
 		--start 50e-6 --stop 250e-6 --vdd 1.8 --out doc/records/wake_latency.csv
+
+# The 5 mV burst at the other corners, beside the model's latency
+records-wake-corners: build
+	-signoff sim $(RECORDS) wake_sweep --corner ss_cold,ff_hot --at amp=5m -j 2 --out $(RECORD_RUNS)-wake-corners
+	$(PYTHON) -m fritone.records \
+		--comment "make records-wake-corners: signoff sim $(RECORDS) wake_sweep --corner ss_cold,ff_hot --at amp=5m; $(EXTRACTED)" \
+		wake $(RECORD_RUNS)-wake-corners/spec/wake_sweep --corners ss_cold ff_hot --amplitudes 5m \
+		--start 50e-6 --stop 250e-6 --vdd 1.62 1.98 --out doc/records/wake_corners.csv
 
 records-threshold: build
 	-signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES) -j 2 --out $(RECORD_RUNS)-threshold

@@ -111,20 +111,23 @@ def bandpass_records(folder, corners, thin=4):
     return curve, summary
 
 
-def wake_records(folder, corner, amplitudes, start, stop, vdd):
+def wake_records(folder, corners, amplitudes, start, stop, supplies):
+    if len(supplies) != len(corners):
+        raise MeasureError("one supply for each corner")
     rows = []
-    for amplitude in amplitudes:
-        run = Path(folder) / f"{corner}_amp_{amplitude}" / "wake.txt"
-        millivolts = f"{spice_number(amplitude) * 1e3:g}"
-        try:
-            latency = wake_latency(run, start, stop, vdd)
-        except MeasureError as error:
-            rows.append([millivolts, "", f"failed: {error}"])
-            continue
-        if latency is None:
-            rows.append([millivolts, "", f"no wake within {(stop - start) * 1e6:g} us"])
-        else:
-            rows.append([millivolts, f"{latency * 1e6:.2f}", "wake"])
+    for corner, vdd in zip(corners, supplies):
+        for amplitude in amplitudes:
+            run = Path(folder) / f"{corner}_amp_{amplitude}" / "wake.txt"
+            millivolts = f"{spice_number(amplitude) * 1e3:g}"
+            try:
+                latency = wake_latency(run, start, stop, vdd)
+            except MeasureError as error:
+                rows.append([corner, millivolts, "", f"failed: {error}"])
+                continue
+            if latency is None:
+                rows.append([corner, millivolts, "", f"no wake within {(stop - start) * 1e6:g} us"])
+            else:
+                rows.append([corner, millivolts, f"{latency * 1e6:.2f}", "wake"])
     return rows
 
 
@@ -206,11 +209,11 @@ def main(argv=None):
 
     command = commands.add_parser("wake")
     command.add_argument("folder")
-    command.add_argument("--corner", default="tt")
+    command.add_argument("--corners", nargs="+", required=True)
     command.add_argument("--amplitudes", nargs="+", required=True)
     command.add_argument("--start", type=float, required=True)
     command.add_argument("--stop", type=float, required=True)
-    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--vdd", type=float, nargs="+", required=True, help="supply of each corner")
     command.add_argument("--out", required=True)
 
     command = commands.add_parser("linearity")
@@ -235,8 +238,8 @@ def main(argv=None):
             write_record(args.summary, args.comment, ["corner", "f0_khz", "q", "peak_ua_per_v", "result"], summary)
             failed = failures(summary)
         elif args.record == "wake":
-            rows = wake_records(args.folder, args.corner, args.amplitudes, args.start, args.stop, args.vdd)
-            write_record(args.out, args.comment, ["amplitude_mv", "latency_us", "result"], rows)
+            rows = wake_records(args.folder, args.corners, args.amplitudes, args.start, args.stop, args.vdd)
+            write_record(args.out, args.comment, ["corner", "amplitude_mv", "latency_us", "result"], rows)
             failed = failures(rows)
         elif args.record == "linearity":
             rows = linearity_records(args.folder, args.corner, args.amplitudes, args.settle)

@@ -71,6 +71,7 @@ def plot_bandpass(records, target):
 
 def plot_wake(records, target):
     header, rows = read_record(records / "wake_latency.csv")
+    rows = [row for row in rows if row[0] == "tt"]
     woke = [row for row in rows if row[-1] == "wake"]
     missed = [row for row in rows if row[-1].startswith("no wake")]
     failed = [row for row in rows if row[-1].startswith("failed")]

@@ -81,10 +81,19 @@ def test_wake_runs_that_show_nothing_fail(case):
 def test_wake_records_label_every_amplitude(tmp_path):
     place(tmp_path, "tt_amp_5m", "wake_edge.txt", "wake.txt")
     place(tmp_path, "tt_amp_3m", "wake_none.txt", "wake.txt")
-    rows = records.wake_records(tmp_path, "tt", ["3m", "5m", "20m"], 50e-6, 250e-6, 1.8)
-    assert rows[0] == ["3", "", "no wake within 200 us"]
-    assert rows[1] == ["5", "21.00", "wake"]
-    assert rows[2][0] == "20" and rows[2][2].startswith("failed")
+    rows = records.wake_records(tmp_path, ["tt"], ["3m", "5m", "20m"], 50e-6, 250e-6, [1.8])
+    assert rows[0] == ["tt", "3", "", "no wake within 200 us"]
+    assert rows[1] == ["tt", "5", "21.00", "wake"]
+    assert rows[2][1] == "20" and rows[2][3].startswith("failed")
+
+
+def test_wake_records_take_each_corner_at_its_own_supply(tmp_path):
+    place(tmp_path, "ff_hot_amp_5m", "wake_edge.txt", "wake.txt")
+    place(tmp_path, "ss_cold_amp_5m", "wake_edge.txt", "wake.txt")
+    rows = records.wake_records(tmp_path, ["ss_cold", "ff_hot"], ["5m"], 50e-6, 250e-6, [1.62, 1.98])
+    assert rows == [["ss_cold", "5", "20.90", "wake"], ["ff_hot", "5", "21.10", "wake"]]
+    with pytest.raises(MeasureError):
+        records.wake_records(tmp_path, ["ss_cold", "ff_hot"], ["5m"], 50e-6, 250e-6, [1.8])
 
 
 @pytest.mark.parametrize("text, value", [("3.5m", 3.5e-3), ("20u", 20e-6), ("1meg", 1e6), ("2.2", 2.2)])
