@@ -134,7 +134,7 @@ def blocker_point(corner, card, model, osdi, vdd, folder, frequency, tone, burst
     row = [corner, f"{frequency / 1e3:.4g}", f"{tone * 1e3:.4g}", f"{burst * 1e3:.4g}"]
     try:
         run = simulate(folder, name, deck(card, model, vdd, label, "cmp.txt", stop, tones), osdi)
-        early = first_flag(run / "cmp.txt", vdd, TONE_START, BURST_START)
+        early = first_flag(run / "cmp.txt", vdd, TONE_START, BURST_START if burst else stop)
         flag = first_flag(run / "cmp.txt", vdd, BURST_START, stop)
     except (MeasureError, subprocess.TimeoutExpired) as error:
         return row + ["", f"failed: {error}"]

@@ -76,11 +76,14 @@ def test_blocker_rows_tell_the_tone_from_the_burst(fake_runs, tmp_path):
     fake_runs["blocker_1.5e+05_20mV_5mV"] = step_at(50e-6)
     fake_runs["blocker_1.5e+06_20mV_5mV"] = step_at(130e-6)
     fake_runs["blocker_1.5e+06_20mV_0mV"] = [(0, 0), (260e-6, 0)]
+    fake_runs["blocker_1.5e+05_20mV_0mV"] = step_at(130e-6)
     common = ("ff_hot", "card", "fritone_fit", "osdi", 1.98, tmp_path)
     early = model_records.blocker_point(*common, 150e3, 20e-3, 5e-3)
     assert early[-1] == "woke on the tone alone, 40.1 us after it started"
     assert model_records.blocker_point(*common, 1.5e6, 20e-3, 5e-3)[-2:] == ["20.10", "wake"]
     assert model_records.blocker_point(*common, 1.5e6, 20e-3, 0.0)[-2:] == ["", "no wake"]
+    late = model_records.blocker_point(*common, 150e3, 20e-3, 0.0)
+    assert late[-2:] == ["", "woke on the tone alone, 120.1 us after it started"]
 
 
 def test_missing_card_stops_the_sweep(tmp_path):
