@@ -33,6 +33,10 @@ wire loads. The run times are those of one run with two cores.
      - ``wake_latency.csv``
      - wake_sweep at tt, 3 to 20 mV
      - 2 min 52 s
+   * - ``make records-wake-corners``
+     - ``wake_corners.csv``
+     - wake_sweep at ss_cold and ff_hot, 5 mV
+     - 34 s
    * - ``make records-threshold``
      - ``threshold_samples.csv``
      - threshold at tt, 40 mismatch samples
@@ -41,6 +45,33 @@ wire loads. The run times are those of one run with two cores.
      - ``linearity.csv``
      - hd2_sweep at tt, 2 to 20 mV
      - 1 min 6 s
+
+The model records below ran on the Verilog-A model of the channel, with the
+parameters that the model bench fitted on the same transistors at each corner.
+``make records-model`` runs the model bench at tt, ss_cold and ff_hot into
+``build/signoff/records-model``, then both sweeps, which read the fitted card
+``fritone_model.spice`` from each corner's folder. Each point of a sweep is
+one short ngspice run of the model alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Record
+     - Runs
+     - Time
+   * - ``make records-model-fit``
+     - fitted cards in the run folder
+     - model at tt, ss_cold and ff_hot
+     - 56 s
+   * - ``make records-interferers``
+     - ``interferers.csv``
+     - 759 tone runs
+     - 1 min 11 s
+   * - ``make records-blockers``
+     - ``blockers.csv``
+     - 15 runs
+     - 2 s
 
 The configuration ``signoff/records/fritone_records.toml`` includes the
 sign-off configuration and adds the two benches that take an amplitude
@@ -108,6 +139,9 @@ latency at each amplitude at tt.
 
 .. image:: wake_latency.png
 
+The same 5 mV burst wakes the channel after 30.7 us at ss_cold and 19.5 us at
+ff_hot.
+
 4 Threshold distribution
 ========================
 
@@ -159,3 +193,106 @@ second-order product does. The difference does not cancel the harmonic fully,
 because the two extracted halves are not identical.
 
 .. image:: linearity.png
+
+6 Interferers
+=============
+
+A tone is applied for 200 us at each of 23 frequencies from 50 kHz to 5 MHz,
+log-spaced with 150 kHz and 1.5 MHz added, and at each of 11 amplitudes from 1
+to 20 mV, on the model at each corner. The table gives the smallest amplitude
+of the grid that wakes the channel at some of the frequencies. No tone of
+20 mV or less wakes it below 99.8 kHz or above 1.58 MHz at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (kHz)
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 99.8
+     - 20
+     - 20
+     - none
+   * - 150
+     - 12
+     - 10
+     - 15
+   * - 251
+     - 8
+     - 6
+     - 8
+   * - 397
+     - 4
+     - 4
+     - 5
+   * - 500
+     - 4
+     - 4
+     - 4
+   * - 629
+     - 5
+     - 5
+     - 4
+   * - 998
+     - 10
+     - 12
+     - 8
+   * - 1500
+     - 20
+     - none
+     - 20
+
+The 4 mV tones of the specification at 150 kHz and 1.5 MHz keep a margin of
+2.5 times or more in amplitude at every corner. The model's threshold at
+500 kHz is 3.05, 3.14 and 3.11 mV at tt, ss_cold and ff_hot, against 2.95,
+3.08 and 2.97 mV on the transistors, and its centre frequency lies 2.0 to
+2.6% above theirs.
+
+.. image:: interferers.png
+
+7 Blockers
+==========
+
+A 5 mV burst at 500 kHz starts 100 us after a 20 mV tone, and each tone is
+also run alone. The latency is taken from the burst's start. The results on
+the model are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 5 mV burst alone
+     - 20.0 us
+     - 25.2 us
+     - 17.6 us
+   * - 20 mV at 150 kHz alone
+     - wakes after 16.6 us
+     - wakes after 13.6 us
+     - wakes after 16.7 us
+   * - 20 mV at 150 kHz and the burst
+     - woken by the tone
+     - woken by the tone
+     - woken by the tone
+   * - 20 mV at 1.5 MHz alone
+     - wakes after 151.7 us
+     - no wake
+     - wakes after 29.0 us
+   * - 20 mV at 1.5 MHz and the burst
+     - 5.6 us
+     - 15.7 us
+     - woken by the tone
+
+A 20 mV tone at 150 kHz lies above the smallest waking amplitude of the map
+at every corner, so it wakes the channel before the burst arrives. Where the
+tone alone does not wake it, the burst still does, and the tone's rectified
+current shortens the latency. The rectifier sums the energy of both, so in
+these cases the tone never masks the burst.
+
+Note that the model's latencies are shorter than those of the transistors.
+The 5 mV burst alone takes 24.5, 30.7 and 19.5 us on the transistors
+(Section 3), against 20.0, 25.2 and 17.6 us on the model, so every latency in
+this table is a lower bound.

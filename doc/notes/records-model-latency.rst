@@ -18,6 +18,6 @@ the integrator leave their idle state. The cause of that delay was not isolated
 further.
 
 The wake or no-wake outcome of a tone held for 200 us rests on the threshold,
-where the model is within 4% of the transistors, so the interferer map is not
+where the model is within 5% of the transistors (3.05 against 2.95 mV at tt, 3.11 against 2.97 mV at ff_hot), so the interferer map is not
 affected. Latencies taken from the model, as in the blocker record, are short
 by 2 to 6 us and must be read as lower bounds.
