@@ -131,6 +131,12 @@ make check    # builds everything, runs signoff on each configuration, runs pyte
 One bench at one corner is `make bench BENCH=wake_6mv CORNER=ss_cold`, which
 calls `signoff sim signoff/fritone.toml BENCH --corner CORNER`.
 
+The datasheet's curves come from records outside CI: `make records` runs the
+transistor records, `make records-model` the interferer and blocker sweeps on
+the model, and `make plots` redraws their figures. The records, their run
+times and their results are in `doc/records.rst`, and the CSV files in
+`doc/records/`.
+
 ## 5 Tools
 
 The project needs the tools below. `.ci/run` installs the Python packages from
@@ -164,4 +170,4 @@ The repository is laid out as below.
 | `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, records, design notes and plots; `doc/records/` holds the committed records |
