@@ -9,7 +9,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 export TMPDIR := /tmp
 
-.PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings logic flow test check clean
+.PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings logic flow records records-bandpass \
+	records-wake records-wake-corners records-threshold records-linearity records-model records-model-fit records-interferers \
+	records-blockers plots test check clean
 
 all: build
 
@@ -82,6 +84,93 @@ logic:
 # Stock flow of the sequencer, timed at the slow and fast corners
 flow:
 	flow/run.sh build/flow
+
+# ----------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------
+# Datasheet records, outside CI. Each target runs its benches into a run
+# folder of its own, then writes a CSV in doc/records/ whose first line gives
+# the command and the netlist. A run that fails is a row of the record, so
+# make goes on past signoff's exit status and stops on the record's.
+RECORDS     := signoff/records/fritone_records.toml
+RECORD_RUNS := build/signoff/records
+AMPLITUDES  := 3m 3.5m 4m 5m 6m 8m 12m 20m
+TONES       := 2m 5m 10m 15m 20m
+SAMPLES     := 40
+EXTRACTED   := transistors with the extracted core and the other blocks as schematics
+
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+records: records-bandpass records-wake records-wake-corners records-threshold records-linearity
+
+records-bandpass: build
+	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
+	$(PYTHON) -m fritone.records \
+		--comment "make records-bandpass: signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot; $(EXTRACTED)" \
+		bandpass $(RECORD_RUNS)-bandpass/spec/biquad_ac --corners tt ss_cold ff_hot \
+		--out doc/records/bandpass.csv --summary doc/records/bandpass_summary.csv
+
+records-wake: build
+	-signoff sim $(RECORDS) wake_sweep --corner tt --at amp=$(subst $(space),$(comma),$(AMPLITUDES)) \
+		-j 2 --out $(RECORD_RUNS)-wake
+	$(PYTHON) -m fritone.records \
+		--comment "make records-wake: signoff sim $(RECORDS) wake_sweep --corner tt --at amp=$(subst $(space),$(comma),$(AMPLITUDES)); $(EXTRACTED)" \
+		wake $(RECORD_RUNS)-wake/spec/wake_sweep --corners tt --amplitudes $(AMPLITUDES) \
+		--start 50e-6 --stop 250e-6 --vdd 1.8 --out doc/records/wake_latency.csv
+
+# The 5 mV burst at the other corners, beside the model's latency
+records-wake-corners: build
+	-signoff sim $(RECORDS) wake_sweep --corner ss_cold,ff_hot --at amp=5m -j 2 --out $(RECORD_RUNS)-wake-corners
+	$(PYTHON) -m fritone.records \
+		--comment "make records-wake-corners: signoff sim $(RECORDS) wake_sweep --corner ss_cold,ff_hot --at amp=5m; $(EXTRACTED)" \
+		wake $(RECORD_RUNS)-wake-corners/spec/wake_sweep --corners ss_cold ff_hot --amplitudes 5m \
+		--start 50e-6 --stop 250e-6 --vdd 1.62 1.98 --out doc/records/wake_corners.csv
+
+records-threshold: build
+	-signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES) -j 2 --out $(RECORD_RUNS)-threshold
+	$(PYTHON) -m fritone.records \
+		--comment "make records-threshold: signoff sim $(CONFIG) threshold --corner tt --samples $(SAMPLES); $(EXTRACTED)" \
+		threshold $(RECORD_RUNS)-threshold/spec/threshold --corner tt --samples $(SAMPLES) \
+		--out doc/records/threshold_samples.csv
+
+records-linearity: build
+	-signoff sim $(RECORDS) hd2_sweep --corner tt --at amp=$(subst $(space),$(comma),$(TONES)) \
+		-j 2 --out $(RECORD_RUNS)-linearity
+	$(PYTHON) -m fritone.records \
+		--comment "make records-linearity: signoff sim $(RECORDS) hd2_sweep --corner tt --at amp=$(subst $(space),$(comma),$(TONES)); $(EXTRACTED)" \
+		linearity $(RECORD_RUNS)-linearity/spec/hd2_sweep --corner tt --amplitudes $(TONES) \
+		--settle 40e-6 --out doc/records/linearity.csv
+
+# The model sweeps read the cards that the model bench leaves at each corner.
+MODEL_RUNS    := $(RECORD_RUNS)-model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_VDD     := 1.8 1.62 1.98
+MODEL_FIT     := signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS))
+MODEL_SOURCE  := model (Verilog-A) with the parameters fitted by $(MODEL_FIT) on the transistors with the extracted core
+MODEL_SWEEP    = $(PYTHON) -m fritone.model_records $(1) \
+		--comment "make records-$(1): python3 -m fritone.model_records $(1); $(MODEL_SOURCE)" \
+		--runs $(MODEL_RUNS)/spec/model --card fritone_model.spice --osdi build/models/fritone.osdi \
+		--corners $(MODEL_CORNERS) --vdd $(MODEL_VDD) --work $(MODEL_RUNS)-$(1) \
+		--out doc/records/$(1).csv
+
+records-model:
+	$(MAKE) records-model-fit
+	$(MAKE) records-interferers
+	$(MAKE) records-blockers
+
+records-model-fit: build
+	-$(MODEL_FIT) -j 2 --out $(MODEL_RUNS)
+
+records-interferers: build
+	$(call MODEL_SWEEP,interferers)
+
+records-blockers: build
+	$(call MODEL_SWEEP,blockers)
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --records doc/records --out doc
 
 # ----------------------------------------------------------------------
 # Checks
