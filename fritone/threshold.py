@@ -17,7 +17,7 @@ from pathlib import Path
 from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, sine_amplitude, threshold
 
-AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3]
+AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3, 10e-3, 15e-3]
 FREQUENCY = 500e3
 SETTLE = 60e-6
 STEP = 25e-6
