@@ -6,9 +6,12 @@
 One mismatch draw serves an operating point (threshold current, servo output), an .ac point
 (band-pass gain to the copy difference at the carrier) and a stepped-amplitude transient
 (rectifier transfer). RO and ITH are held at the integrator's resting voltage and read as
-currents. The transfer is kept as a curve of rectified mean against the peak copy difference,
-because the class-AB rectifier's dead zone bends it near zero. The stepped-amplitude
-threshold is printed beside the computed one as a cross-check.
+currents. The idle current is the worse of the operating point and the first transient
+step. After READY the half-wave mirrors charge from the class-AB rest current alone, so the
+transient step still reads low, 60 us after READY at ff_hot and longer at the colder
+corners. The transfer is kept as a curve of rectified mean against the peak copy
+difference, because the class-AB rectifier's dead zone bends it near zero. The
+stepped-amplitude threshold is printed beside the computed one as a cross-check.
 """
 import os
 import sys
@@ -55,9 +58,11 @@ save i(vro) i(vith) i(vbpp) i(vbpn)
 * threshold current and servo output
 op
 let ith_op = -i(vith)
+let ro_op = i(vro)
 let servo = @m.xrect.xslo.msky130_fd_pr__pfet_01v8[id] - @m.xrect.xsa.msky130_fd_pr__nfet_01v8_lvt[id]
 let servo_range = @m.xrect.xst.msky130_fd_pr__nfet_01v8[id]
 echo "ith_op = $&ith_op"
+echo "ro_op = $&ro_op"
 echo "servo = $&servo"
 echo "servo_range = $&servo_range"
 
@@ -113,7 +118,7 @@ def deck(header, netlist, vdd, temp):
 def parse(log):
     """Every figure of the run, or an error naming the first one missing."""
     values = printed(log)
-    names = ["ith_op", "servo", "servo_range", "gain"]
+    names = ["ith_op", "ro_op", "servo", "servo_range", "gain"]
     names += [f"{kind}{index}" for index in range(1, len(AMPLITUDES)) for kind in ("d_mean", "d_rms")]
     names += [f"{kind}{index}" for index in range(len(AMPLITUDES)) for kind in ("ro", "ith")]
     missing = [name for name in names if name not in values]
@@ -135,7 +140,7 @@ def slope_at(x, y, at):
 
 def figures(values, rectified, sink):
     ith = values["ith_op"]
-    idle = rectified[0]
+    idle = max(values["ro_op"], rectified[0])
     gain = values["gain"]
     if not gain > 0:
         raise MeasureError(f"band-pass gain {gain} is not positive")
@@ -158,6 +163,8 @@ def figures(values, rectified, sink):
         "threshold_difference_na": difference * 1e9,
         "ith_na": ith * 1e9,
         "idle_rect_na": idle * 1e9,
+        "idle_settled_na": values["ro_op"] * 1e9,
+        "idle_early_na": rectified[0] * 1e9,
         "idle_over_ith": idle / ith,
         "servo_na": servo * 1e9,
         "servo_margin_low_na": (span + servo) * 1e9,

@@ -158,9 +158,11 @@ def test_threshold_bench_parse_and_figures():
     assert result["rect_transfer"] == pytest.approx(11.15 / 3.5, rel=1e-4)
     assert result["threshold_stepped_mv"] == pytest.approx(2 + 10 / 11.15, rel=1e-4)
     assert result["bandpass_gain_ua_per_v"] == pytest.approx(3.5)
-    assert result["idle_rect_na"] == pytest.approx(1.0)
+    assert result["idle_rect_na"] == pytest.approx(3.0)
+    assert result["idle_settled_na"] == pytest.approx(3.0)
+    assert result["idle_early_na"] == pytest.approx(1.0)
     assert result["ith_na"] == pytest.approx(24.0)
-    assert result["idle_over_ith"] == pytest.approx(1.0 / 24.0)
+    assert result["idle_over_ith"] == pytest.approx(3.0 / 24.0)
     assert result["servo_na"] == pytest.approx(3.0)
     assert result["servo_margin_low_na"] == pytest.approx(28.0)
     assert result["servo_margin_high_na"] == pytest.approx(22.0)
@@ -173,6 +175,14 @@ def test_threshold_bench_scales_with_gain():
     assert result["threshold_mv"] == pytest.approx((7 + 10 * 3.5 / 11.15) / 7.0, rel=1e-4)
 
 
+def test_threshold_bench_idle_takes_the_early_step_when_higher():
+    from fritone import threshold as bench
+    log = (CASES / "threshold_log.txt").read_text().replace("ro0 = 1.000000e-09", "ro0 = 5.000000e-09")
+    result = bench.figures(*bench.parse(log))
+    assert result["idle_rect_na"] == pytest.approx(5.0)
+    assert result["idle_over_ith"] == pytest.approx(5.0 / 24.0)
+
+
 def test_threshold_bench_servo_margins_follow_its_sign():
     from fritone import threshold as bench
     log = (CASES / "threshold_log.txt").read_text().replace("servo = 3.0", "servo = -3.0")
@@ -181,7 +191,7 @@ def test_threshold_bench_servo_margins_follow_its_sign():
     assert result["servo_margin_high_na"] == pytest.approx(28.0)
 
 
-@pytest.mark.parametrize("name", ["ro3 =", "gain =", "d_rms4 =", "d_mean1 =", "servo_range ="])
+@pytest.mark.parametrize("name", ["ro3 =", "ro_op =", "gain =", "d_rms4 =", "d_mean1 =", "servo_range ="])
 def test_threshold_bench_missing_measure_fails(name):
     from fritone import threshold as bench
     log = (CASES / "threshold_log.txt").read_text().replace(name, name[:-2] + " failed")
