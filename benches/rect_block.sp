@@ -72,7 +72,7 @@ foreach dev xcp xcn
     set least_device = $dev
   end
 end
-foreach dev xsa xsb xmpo xkpo xto1 xto2 xto3 xto4 xa1o1 xa1o2 xa1o3 xa1o4 xa1o5
+foreach dev xsa xsb xmpo xkpo xto1 xto2 xa1o1 xa1o2 xa1o3 xa1o4 xa1o5
   let margin = @m.xr.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xr.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   if margin < least_headroom
     let least_headroom = margin

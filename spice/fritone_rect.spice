@@ -114,18 +114,15 @@ XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1    
 XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
 
-XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, slow crossover near 20 kHz
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4  $ 0.22 pF, slow crossover near 20 kHz with the sense followers' larger share
 
 * ======================================================================
 * Conveyor
 * ======================================================================
 
 XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
-* The lvt diode XRP sets the followers' rest current only while its Vsd is a
-* few thermal voltages. At ff and 70 C a diode of 100 units sat at 13 mV and
-* the followers carried 2.8 times their share, so XRP is 25 units and XRN 400.
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=400   l=1     ad=116    as=116    pd=800.58 ps=800.58 $ 0.1 to 0.6 nA per follower unit at rest over the corners
-XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=25    l=1     ad=7.25   as=7.25   pd=50.58  ps=50.58
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.05 to 0.8 nA per unit at rest over the corners
+XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
 
 XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 13 nA peak at the threshold
 XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -180,7 +177,7 @@ XBPS2    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8    
 * Servo sense
 * ======================================================================
 
-XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, a fifth of the signed current
+XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, 28% of the signed current
 XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP1     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -204,19 +201,8 @@ XTD5     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20   
 XTD6     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD7     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 XTD8     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD9     NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD10    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD11    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD12    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD13    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD14    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD15    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD16    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTD17    NTH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 4 of 17 units of 100 nA, near 22 nA for a 2.9 mV threshold at tt
+XTO1     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 2 of 8 units of 100 nA, near 24 nA for a 2.9 mV threshold at tt
 XTO2     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO3     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XTO4     ITH    NTH    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=2     l=20    ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ======================================================================
 * Integrator and reset
@@ -231,7 +217,7 @@ XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with 
 Cw_X1      X1     VSS 14f
 Cw_NREF    NREF   VSS 17f
 Cw_PA      PA     VSS 26f
-Cw_NTH     NTH    VSS 28f
+Cw_NTH     NTH    VSS 16f
 Cw_GN      GN     VSS 9f
 Cw_GP      GP     VSS 9f
 Cw_NI      NI     VSS 4f
