@@ -79,7 +79,7 @@ foreach dev xsa xsb xmpo xkpo xto1 xto2 xa1o1 xa1o2 xa1o3 xa1o4 xa1o5
     set least_device = $dev
   end
 end
-foreach dev xnio xst xca xfn1 xfn2 xfn3
+foreach dev xnio xst xca xfn1 xfn2 xfn3 xfn4 xfn5
   let margin = @m.xr.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xr.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   if margin < least_headroom
     let least_headroom = margin
@@ -93,7 +93,7 @@ foreach dev xmpc xbps1 xbps2 xkn1 xkn2 xna1 xna4
     set least_device = $dev
   end
 end
-foreach dev xfp1 xfp2 xfp3 xkp1 xkp2
+foreach dev xfp1 xfp2 xfp3 xfp4 xfp5 xkp1 xkp2
   let margin = @m.xr.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xr.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   if margin < least_headroom
     let least_headroom = margin

@@ -114,22 +114,29 @@ XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1    
 XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
 
-XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4  $ 0.22 pF, slow crossover near 20 kHz with the sense followers' larger share
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, slow crossover near 20 kHz
 
 * ======================================================================
 * Conveyor
 * ======================================================================
 
 XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.05 to 0.8 nA per unit at rest over the corners
-XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
+* The lvt diode XRP sets the followers' rest current only while its Vsd is a
+* few thermal voltages. At ff and 70 C a diode of 100 units sat at 13 mV and
+* the followers carried 2.8 times their share, so XRP is 25 units and XRN 400.
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=400   l=1     ad=116    as=116    pd=800.58 ps=800.58 $ 0.1 to 0.6 nA per follower unit at rest over the corners
+XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=25    l=1     ad=7.25   as=7.25   pd=50.58  ps=50.58
 
-XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 13 nA peak at the threshold
+XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 8 nA peak at the threshold
 XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFN3     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN4     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFN5     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP1     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP2     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XFP3     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP4     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XFP5     FP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * While READY is low the main followers are cut off, so the whole signed
 * current runs through the sense followers, and 120 nA more stack current
@@ -177,7 +184,7 @@ XBPS2    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8    
 * Servo sense
 * ======================================================================
 
-XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, 28% of the signed current
+XKN1     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sense follower, a fifth of the signed current
 XKN2     KN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP1     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
 XKP2     KP     GP     Y      Y      sky130_fd_pr__pfet_01v8_lvt w=1     l=1.7   ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -218,10 +225,10 @@ Cw_X1      X1     VSS 14f
 Cw_NREF    NREF   VSS 17f
 Cw_PA      PA     VSS 26f
 Cw_NTH     NTH    VSS 16f
-Cw_GN      GN     VSS 9f
-Cw_GP      GP     VSS 9f
+Cw_GN      GN     VSS 11f
+Cw_GP      GP     VSS 11f
 Cw_NI      NI     VSS 4f
-Cw_Y       Y      VSS 32f
+Cw_Y       Y      VSS 36f
 Cw_SL      SL     VSS 4f
 Cw_ST      ST     VSS 4f
 Cw_SZ      SZ     VSS 6f
@@ -229,8 +236,8 @@ Cw_SR      SR     VSS 4f
 Cw_SC      SC     VSS 4f
 Cw_SG      SG     VSS 4f
 Cw_GM      GM     VSS 3f
-Cw_FN      FN     VSS 5f
-Cw_FP      FP     VSS 5f
+Cw_FN      FN     VSS 7f
+Cw_FP      FP     VSS 7f
 Cw_GX      GX     VSS 8f
 Cw_GB      GB     VSS 9f
 Cw_DN      DN     VSS 4f
