@@ -88,10 +88,10 @@ these corners ran 40 mismatch samples each.
      - at most 0.12
      - 0.047 to 0.060
      - met
-   * - idle rectified current over I_th, 160 samples
+   * - idle rectified current over I_th, settled, 40 samples at ff_high_rc
      - at most 0.25
-     - 0.0008 to 0.276
-     - missed in 1 sample at ff_high_rc
+     - 0.137 to 0.202
+     - met after the class-AB stack was resized
    * - idle_noise over I_th, an estimate
      - at most 0.25
      - 0.011 to 0.232
@@ -144,8 +144,14 @@ rect_block holds the threshold sink's output at 0.15 V, where the sink keeps
 integrator sits near VTRIP when the threshold is decided, and the headroom
 bench finds 145 mV or more there.
 
-One mismatch sample (14) at ff_high_rc rectifies 0.276 of I_th with no input,
-against 0.25. The same sample gives 0.197 at tt, the worst of the 40 there.
-With nominal devices the idle rectified current rises from 0.3 nA at tt to
-3.9 nA at ff_hot, and this sample's offset adds to it. The case is listed in
-the pending list.
+In the first run one mismatch sample at ff_high_rc rectified 0.276 of I_th
+with no input, against 0.25. That run read the idle current 29 to 45 us after
+READY, before the half-wave mirrors had charged. The threshold bench now
+takes the settled current, which put 6 of 40 samples over 0.25 at
+ff_high_rc. The followers' rest current was the cause, because the lvt diode
+of the class-AB stack ran below one thermal voltage of Vds at fast and hot.
+With the stack diodes resized, the threshold bench at ff_high_rc gives 0.137
+to 0.202 over 40 samples (signoff sim of the crossings configuration,
+extracted core). The idle row above is from that run. The other three
+corners were not run again after the change, and the other rows of the table
+are from the first run.

@@ -15,3 +15,8 @@ than a fifth: a stack diode XRN three times wider (4.9 nA), half the stack curre
 and followers of 0.42 um (4.2 nA, and the servo's sense pole fell so far that its phase margin
 went to 20 degrees). The threshold bench at ff_hot now gives 3.9 nA idle, 0.15 of the
 threshold current, which the idle-noise row has to hold together with the noise.
+
+That bench read RO 29 to 45 us after READY, while the half-wave mirrors were still charging
+from the followers' rest current. Settled, the same design idled at 6.0 nA at ff_high_rc, 0.22
+of the threshold current (threshold bench, nominal devices, operating point). The note on the
+idle current at the hot crossing gives the cause and the change to the class-AB stack.
