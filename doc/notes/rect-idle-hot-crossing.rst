@@ -24,8 +24,8 @@ of 40 samples exceeded 0.25 (threshold bench, extracted core).
 
 The settled idle current is the rest current of the main followers, 1.79 nA
 in the NMOS units and 4.20 nA in the PMOS units at ff_hot (operating point,
-schematic rectifier). The servo's output does not track the idle current
-over the samples, and I_th at ff_high_rc is 27.6 nA, 16% over tt, so neither
+schematic rectifier). The eight worst samples have servo outputs from
+-13 to +9 nA, spread like the rest, and I_th at ff_high_rc is 27.6 nA, 16% over tt, so neither
 the residual offset nor the threshold current is the cause. Two effects
 raise the rest current at fast and hot:
 
@@ -67,6 +67,10 @@ and the sample figures are the worst of 40.
      - 0.060, 0.132
      - 3.11, 3.23, 3.27
      - 0.214 at ff_high_rc, dropped for the servo (see below)
+   * - Three main units with a 0.22 pF servo capacitor
+     - 0.060 at tt
+     - 3.17 at tt
+     - 2.18 at tt in sample 17, dropped
    * - Three main units, stack diodes XRN of 400 and XRP of 25 units, sink
        at 4 of 17 units
      - 0.066, 0.099
@@ -86,8 +90,9 @@ Fewer main units lower the rest current without that load, but the sense
 followers then take about 28% of the signed current instead of 19%, which
 raises the servo's slow loop gain by about 1.5. The stability bench put the
 slow crossover at 27 to 29 kHz and gave 40.6 degrees at ss_cold (schematic,
-design of the fourth row). A servo capacitor of 0.22 pF brought it back to
-52.7 degrees, but it also slows the fast servo, and sample 17 at tt then read
+design of the last dropped row). With three main units, the 100-unit stack
+diodes and a servo capacitor of 0.22 pF the margin came back to 52.7
+degrees, but the larger capacitor also slows the fast servo, and sample 17 at tt then read
 2.18 of I_th in the first step (51.8 nA, settled 1.8 nA). That sample needs
 -10.9 nA from the servo. With three main units its servo capacitor rested at
 1.43 V before the bias came up, against 0.99 V with five, and the fast servo
@@ -138,7 +143,7 @@ extracted core, schematic elsewhere).
      - tt, ss_cold, ff_hot
      - 0.060, 0.010, 0.167
 
-The idle current at ff_hot rests mostly on the followers' rest current, so
-the worst sample now stays about 1.3 times the nominal figure, 0.048 under
-the limit at ff_high_rc.
+The idle current at ff_hot is still set by the followers' rest current, so
+the worst sample stays about 1.3 times the nominal figure, 0.048 under the
+limit at ff_high_rc.
 
