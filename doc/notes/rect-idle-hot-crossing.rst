@@ -142,6 +142,30 @@ extracted core, schematic elsewhere).
    * - idle_noise over I_th, an estimate
      - tt, ss_cold, ff_hot
      - 0.060, 0.010, 0.167
+   * - Least headroom (rows headroom, headroom_ff_low)
+     - tt, ss_cold, ff_hot, and ff_hot at 1.62 V
+     - 166.5, 163.6, 145.3 and 117.9 mV
+   * - wake_6mv latency
+     - tt, ss_cold, ff_hot
+     - 19.0, 22.2, 17.3 us
+   * - wake_5mv latency
+     - tt
+     - 24.8 us
+   * - reject_150k and reject_1m5 wakes
+     - tt, ss_cold, ff_hot
+     - 0 in each
+   * - listen_power
+     - tt
+     - 22.25 uW
+   * - power_down
+     - tt, ss_cold, ff_hot
+     - 2.4, 1.9, 5.4 nA
+   * - power_up enable to valid, spurious flags
+     - tt, ss_cold, ff_hot
+     - 78.7, 82.5, 77.3 us, none
+   * - startup stuck loops
+     - tt, ss_cold, ff_hot
+     - none
 
 The idle current at ff_hot is still set by the followers' rest current, so
 the worst sample stays about 1.3 times the nominal figure, 0.048 under the
