@@ -88,9 +88,9 @@ these corners ran 40 mismatch samples each.
      - at most 0.12
      - 0.047 to 0.060
      - met
-   * - idle rectified current over I_th, settled, 40 samples at ff_high_rc
+   * - idle rectified current over I_th, settled, 40 samples at ff_high_rc and ff_hot_low
      - at most 0.25
-     - 0.137 to 0.202
+     - 0.132 to 0.202
      - met after the class-AB stack was resized
    * - idle_noise over I_th, an estimate
      - at most 0.25
@@ -152,6 +152,6 @@ ff_high_rc. The followers' rest current was the cause, because the lvt diode
 of the class-AB stack ran below one thermal voltage of Vds at fast and hot.
 With the stack diodes resized, the threshold bench at ff_high_rc gives 0.137
 to 0.202 over 40 samples (signoff sim of the crossings configuration,
-extracted core). The idle row above is from that run. The other three
-corners were not run again after the change, and the other rows of the table
-are from the first run.
+extracted core), and at ff_hot_low 0.132 to 0.194. The idle row above is
+from those runs. ss_cold and ss_low_rc were not run again after the change,
+and the other rows of the table are from the first run.

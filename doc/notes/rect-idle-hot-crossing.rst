@@ -124,6 +124,9 @@ extracted core, schematic elsewhere).
    * - Idle over I_th, 40 samples
      - ff_high_rc
      - 0.137 to 0.202
+   * - Idle over I_th, 40 samples
+     - ff_hot_low
+     - 0.132 to 0.194
    * - Idle over I_th, 40 samples (row idle_rect)
      - tt
      - 0.089 to 0.141
