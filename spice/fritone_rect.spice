@@ -121,8 +121,11 @@ XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 0.15 pF, slow c
 * ======================================================================
 
 XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 130 nA, holds Y at 0.49 to 0.58 V between the half-wave diodes
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58 $ a hundred follower units, 0.05 to 0.8 nA per unit at rest over the corners
-XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=100   l=1     ad=29     as=29     pd=200.58 ps=200.58
+* The lvt diode XRP sets the followers' rest current only while its Vsd is a
+* few thermal voltages. At ff and 70 C a diode of 100 units sat at 13 mV and
+* the followers carried 2.8 times their share, so XRP is 25 units and XRN 400.
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=400   l=1     ad=116    as=116    pd=800.58 ps=800.58 $ 0.1 to 0.6 nA per follower unit at rest over the corners
+XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=25    l=1     ad=7.25   as=7.25   pd=50.58  ps=50.58
 
 XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 8 nA peak at the threshold
 XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
