@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings logic flow records records-bandpass \
 	records-wake records-wake-corners records-threshold records-linearity records-model records-model-fit records-interferers \
-	records-blockers plots test check clean
+	records-blockers records-q-samples records-idle-wakes plots test check clean
 
 all: build
 
@@ -103,7 +103,8 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-records: records-bandpass records-wake records-wake-corners records-threshold records-linearity
+records: records-bandpass records-wake records-wake-corners records-threshold records-linearity \
+	records-q-samples records-idle-wakes
 
 records-bandpass: build
 	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
@@ -142,6 +143,22 @@ records-linearity: build
 		--comment "make records-linearity: signoff sim $(RECORDS) hd2_sweep --corner tt --at amp=$(subst $(space),$(comma),$(TONES)); $(EXTRACTED)" \
 		linearity $(RECORD_RUNS)-linearity/spec/hd2_sweep --corner tt --amplitudes $(TONES) \
 		--settle 40e-6 --out doc/records/linearity.csv
+
+# Q of every mismatch sample, since the core's currents are sums of mirrored ones
+records-q-samples: build
+	-signoff sim $(CONFIG) biquad_ac --corner tt --samples $(SAMPLES) -j 2 --out $(RECORD_RUNS)-q-samples
+	$(PYTHON) -m fritone.records \
+		--comment "make records-q-samples: signoff sim $(CONFIG) biquad_ac --corner tt --samples $(SAMPLES); $(EXTRACTED)" \
+		q_samples $(RECORD_RUNS)-q-samples/spec/biquad_ac --corner tt --samples $(SAMPLES) \
+		--out doc/records/q_samples.csv
+
+# WAKE with no input in every mismatch sample, from EN to 260 us
+records-idle-wakes: build
+	-signoff sim $(RECORDS) wake_sweep --corner tt --samples $(SAMPLES) --at amp=0 -j 2 --out $(RECORD_RUNS)-idle-wakes
+	$(PYTHON) -m fritone.records \
+		--comment "make records-idle-wakes: signoff sim $(RECORDS) wake_sweep --corner tt --samples $(SAMPLES) --at amp=0; $(EXTRACTED)" \
+		idle_wakes $(RECORD_RUNS)-idle-wakes/spec/wake_sweep --pattern "tt_amp_0.0_sample_{sample}" --samples $(SAMPLES) \
+		--start 1e-6 --stop 250e-6 --vdd 1.8 --out doc/records/idle_wakes.csv
 
 # The model sweeps read the cards that the model bench leaves at each corner.
 MODEL_RUNS    := $(RECORD_RUNS)-model

@@ -101,9 +101,8 @@ Block benches are run while designing and are not part of CI.
        error moved Q by 1.8%.
      - medium
      - No sink at T.
-     - Five samples of ``biquad_block`` on the first cut gave Q of 1.41 to
-       1.45. The revised core was not rerun this way, and the 40-sample make
-       target is not built yet.
+     - ``make records-q-samples``: biquad_ac over 40 mismatch samples at
+       tt, extracted core, Q 1.285 to 1.364 and f0 466.2 to 499.5 kHz.
    * - R11
      - The reject tones started at EN and ran only 189 us after ready.
      - low

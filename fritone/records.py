@@ -162,6 +162,40 @@ def threshold_records(folder, corner, samples):
     return rows
 
 
+def q_sample_records(folder, corner, samples):
+    """f0 and Q of each mismatch sample of a biquad_ac run."""
+    rows = []
+    for sample in range(1, samples + 1):
+        try:
+            frequency, magnitude, _ = bandpass_curve(Path(folder) / f"{corner}_sample_{sample}" / "biquad.txt")
+            result = bandpass(frequency, magnitude)
+        except MeasureError as error:
+            rows.append([str(sample), "", "", f"failed: {error}"])
+            continue
+        rows.append([str(sample), f"{result['f0'] / 1e3:.1f}", f"{result['q']:.3f}", "ok"])
+    return rows
+
+
+def idle_wake_records(folder, pattern, samples, start, stop, vdd):
+    """WAKE edges with no input, one row for each mismatch sample.
+
+    pattern names a sample's run folder, for example tt_sample_{sample}_amp_0.
+    """
+    rows = []
+    for sample in range(1, samples + 1):
+        run = Path(folder) / pattern.format(sample=sample) / "wake.txt"
+        try:
+            latency = wake_latency(run, start, stop, vdd)
+        except MeasureError as error:
+            rows.append([str(sample), "", f"failed: {error}"])
+            continue
+        if latency is None:
+            rows.append([str(sample), "", f"no wake within {(stop - start) * 1e6:g} us"])
+        else:
+            rows.append([str(sample), f"{(start + latency) * 1e6:.2f}", "wake"])
+    return rows
+
+
 def write_record(path, comment, header, rows):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -229,6 +263,21 @@ def main(argv=None):
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--out", required=True)
 
+    command = commands.add_parser("q_samples")
+    command.add_argument("folder")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--out", required=True)
+
+    command = commands.add_parser("idle_wakes")
+    command.add_argument("folder")
+    command.add_argument("--pattern", required=True, help="run folder of a sample, with {sample}")
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--out", required=True)
+
     args = parser.parse_args(argv)
     try:
         if args.record == "bandpass":
@@ -244,6 +293,14 @@ def main(argv=None):
         elif args.record == "linearity":
             rows = linearity_records(args.folder, args.corner, args.amplitudes, args.settle)
             write_record(args.out, args.comment, ["amplitude_mv", "bpp_db", "bpn_db", "difference_db", "result"], rows)
+            failed = failures(rows)
+        elif args.record == "q_samples":
+            rows = q_sample_records(args.folder, args.corner, args.samples)
+            write_record(args.out, args.comment, ["sample", "f0_khz", "q", "result"], rows)
+            failed = failures(rows)
+        elif args.record == "idle_wakes":
+            rows = idle_wake_records(args.folder, args.pattern, args.samples, args.start, args.stop, args.vdd)
+            write_record(args.out, args.comment, ["sample", "wake_us", "result"], rows)
             failed = failures(rows)
         else:
             rows = threshold_records(args.folder, args.corner, args.samples)

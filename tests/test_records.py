@@ -180,3 +180,26 @@ def test_linearity_records_keep_the_halves_apart(tmp_path):
     rows = records.linearity_records(tmp_path, "tt", ["10m", "5m", "20m"], 0.0)
     assert [row[1:3] for row in rows[:2]] == [["40.0", "20.0"], ["20.0", "40.0"]]
     assert rows[2][0] == "20" and rows[2][-1].startswith("failed")
+
+
+# ----------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------
+
+def test_q_sample_records_of_known_and_missing_samples(tmp_path):
+    place(tmp_path, "tt_sample_1", "biquad_known.txt", "biquad.txt")
+    place(tmp_path, "tt_sample_3", "record_garbled.csv", "biquad.txt")
+    rows = records.q_sample_records(tmp_path, "tt", 3)
+    assert rows[0][0] == "1" and rows[0][-1] == "ok"
+    assert float(rows[0][1]) == pytest.approx(500.0, rel=0.01)
+    assert float(rows[0][2]) == pytest.approx(1.5, rel=0.03)
+    assert rows[1][-1].startswith("failed") and rows[2][-1].startswith("failed")
+
+
+def test_idle_wake_records_count_edges_from_the_start(tmp_path):
+    place(tmp_path, "tt_sample_1_amp_0", "wake_none.txt", "wake.txt")
+    place(tmp_path, "tt_sample_2_amp_0", "wake_edge.txt", "wake.txt")
+    rows = records.idle_wake_records(tmp_path, "tt_sample_{sample}_amp_0", 3, 1e-6, 250e-6, 1.8)
+    assert rows[0] == ["1", "", "no wake within 249 us"]
+    assert rows[1] == ["2", "71.00", "wake"]
+    assert rows[2][-1].startswith("failed")
