@@ -123,23 +123,23 @@ latency at each amplitude at tt.
    * - 3
      - no wake within 200 us
    * - 3.5
-     - 62.85
+     - 66.91
    * - 4
-     - 38.68
+     - 39.60
    * - 5
-     - 24.51
+     - 24.78
    * - 6
-     - 18.88
+     - 18.98
    * - 8
-     - 13.67
+     - 13.73
    * - 12
-     - 9.70
+     - 9.72
    * - 20
-     - 6.99
+     - 6.98
 
 .. image:: wake_latency.png
 
-The same 5 mV burst wakes the channel after 30.7 us at ss_cold and 19.5 us at
+The same 5 mV burst wakes the channel after 29.5 us at ss_cold and 23.1 us at
 ff_hot.
 
 4 Threshold distribution
@@ -147,8 +147,8 @@ ff_hot.
 
 The threshold bench computes each mismatch sample's threshold from its
 band-pass gain, its rectifier transfer and its threshold current. Over the 40
-fixed-seed samples at tt the mean is 2.93 mV, the sigma 4.8% of the mean, and
-the samples lie between 2.53 and 3.22 mV.
+fixed-seed samples at tt the mean is 2.98 mV, the sigma 5.9% of the mean, and
+the samples lie between 2.67 and 3.53 mV.
 
 .. image:: threshold_histogram.png
 
@@ -214,14 +214,26 @@ of the grid that wakes the channel at some of the frequencies. No tone of
      - 20
      - 20
      - none
-   * - 150
-     - 12
-     - 10
+   * - 126
      - 15
+     - 15
+     - 20
+   * - 150
+     - 15
+     - 12
+     - 15
+   * - 199
+     - 10
+     - 8
+     - 10
    * - 251
      - 8
      - 6
      - 8
+   * - 315
+     - 5
+     - 4
+     - 6
    * - 397
      - 4
      - 4
@@ -234,19 +246,31 @@ of the grid that wakes the channel at some of the frequencies. No tone of
      - 5
      - 5
      - 4
+   * - 792
+     - 8
+     - 8
+     - 5
    * - 998
      - 10
      - 12
      - 8
+   * - 1260
+     - 15
+     - 20
+     - 12
    * - 1500
      - 20
      - none
      - 20
+   * - 1580
+     - none
+     - none
+     - 20
 
 The 4 mV tones of the specification at 150 kHz and 1.5 MHz keep a margin of
-2.5 times or more in amplitude at every corner. The model's threshold at
-500 kHz is 3.05, 3.14 and 3.11 mV at tt, ss_cold and ff_hot, against 2.95,
-3.08 and 2.97 mV on the transistors, and its centre frequency lies 2.0 to
+three times or more in amplitude at every corner. The model's threshold at
+500 kHz is 3.08, 3.21 and 3.26 mV at tt, ss_cold and ff_hot, against 2.98,
+3.14 and 3.11 mV on the transistors, and its centre frequency lies 2.0 to
 2.6% above theirs.
 
 .. image:: interferers.png
@@ -266,24 +290,24 @@ the model are listed below.
      - ss_cold
      - ff_hot
    * - 5 mV burst alone
-     - 20.0 us
-     - 25.2 us
-     - 17.6 us
+     - 20.1 us
+     - 24.0 us
+     - 20.7 us
    * - 20 mV at 150 kHz alone
-     - wakes after 16.6 us
-     - wakes after 13.6 us
      - wakes after 16.7 us
+     - wakes after 11.8 us
+     - wakes after 20.1 us
    * - 20 mV at 150 kHz and the burst
      - woken by the tone
      - woken by the tone
      - woken by the tone
    * - 20 mV at 1.5 MHz alone
-     - wakes after 151.7 us
+     - wakes after 176.6 us
      - no wake
-     - wakes after 29.0 us
+     - wakes after 35.3 us
    * - 20 mV at 1.5 MHz and the burst
-     - 5.6 us
-     - 15.7 us
+     - 6.6 us
+     - 14.7 us
      - woken by the tone
 
 A 20 mV tone at 150 kHz lies above the smallest waking amplitude of the map
@@ -293,6 +317,6 @@ current shortens the latency. The rectifier sums the energy of both, so in
 these cases the tone never masks the burst.
 
 Note that the model's latencies are shorter than those of the transistors.
-The 5 mV burst alone takes 24.5, 30.7 and 19.5 us on the transistors
-(Section 3), against 20.0, 25.2 and 17.6 us on the model, so every latency in
+The 5 mV burst alone takes 24.8, 29.5 and 23.1 us on the transistors
+(Section 3), against 20.1, 24.0 and 20.7 us on the model, so every latency in
 this table is a lower bound.

@@ -150,7 +150,7 @@ def test_threshold_bench_parse_and_figures():
     from fritone import threshold as bench
     log = (CASES / "threshold_log.txt").read_text()
     values, rectified, sink = bench.parse(log)
-    assert sink == pytest.approx([24e-9] * 5)
+    assert sink == pytest.approx([24e-9] * 7)
     result = bench.figures(values, rectified, sink)
     crossing = 7 + 10 * 3.5 / 11.15
     assert result["threshold_difference_na"] == pytest.approx(crossing, rel=1e-4)
