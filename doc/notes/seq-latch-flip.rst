@@ -16,3 +16,14 @@ coupled in through the flop's load is not settled. That device was moved to
 the rectifier's local inverted READY, and the current netlist raises READY at
 40.52 us at every corner. The clock buffer stays, because the flops should
 still not see the pin's slow edges.
+
+The flip came back in the no-input record of 40 mismatch samples at tt
+(make records-idle-wakes, reltol 1e-4). In sample 1 READY rose at 25.26 us,
+on the falling clock edge after the first rising one, so the integrator was
+released while the servo was still settling, reached VTRIP and gave one WAKE
+pulse from 36.9 to about 52 us. The same deck run again with reltol 1e-5, or
+with reltol 1e-4 and a 1 ns step limit, raises READY on the second rising
+edge at 40.52 us and gives no WAKE, so the flip is taken to be numerical. Every
+simulation of the project now runs with reltol 1e-5. wake_6mv and power_up
+at ff_hot took 1 min 39 s together with two threads, and gave 17.31 us and
+77.34 us with no spurious flag.
