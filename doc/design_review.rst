@@ -39,10 +39,11 @@ Block benches are run while designing and are not part of CI.
        about 15% of samples woke with no input.
      - high
      - Copies cross-connected, a servo nulls the DC of d, then the gain.
-     - ``threshold`` prints idle_over_ith for 40 samples at tt, at most
-       0.197 against 0.25 (row ``idle_rect``). A separate no-input wake count
-       per sample is not built. The no-input runs of ``power_up`` and
-       ``noise_wakes`` give no flag at any corner.
+     - ``threshold`` prints idle_over_ith for 40 samples at tt, 0.089 to
+       0.141 against 0.25 (row ``idle_rect``, settled reading). ``make
+       records-idle-wakes`` runs the whole channel with no input for 260 us
+       in each of the 40 samples at tt. The no-input runs of ``power_up``
+       and ``noise_wakes`` give no flag at any corner.
    * - R3
      - Gain mirrors at 35 to 60 nA had their pole at 100 to 300 kHz, so
        nothing woke.
@@ -57,8 +58,8 @@ Block benches are run while designing and are not part of CI.
      - high
      - Signal chain sized from the full expressions, then the threshold
        sink set on the whole channel.
-     - ``threshold`` with nominal devices, 2.95 to 3.08 mV over the corners
-       (row ``threshold_window``), and ``wake_5mv`` at tt, 24.5 us.
+     - ``threshold`` with nominal devices, 2.98 to 3.15 mV over the corners
+       (row ``threshold_window``), and ``wake_5mv`` at tt, 24.8 us.
    * - R5
      - With a constant reference, weak-inversion gm moves 1.26 times from
        0 to 70 C, and the locked corners hide it.
@@ -72,7 +73,7 @@ Block benches are run while designing and are not part of CI.
        to 110 us after EN. A bench with no input cannot show a valid flag.
      - high
      - enable_to_valid measured to a correct WAKE with the burst present.
-     - ``power_up`` at every corner, worst 83.2 us at ss_cold. Its no-input
+     - ``power_up`` at every corner, worst 82.6 us at ss_cold. Its no-input
        runs, with EN just before an edge and on supply ramps, give no flag
        at any corner.
    * - R7
@@ -128,7 +129,7 @@ Block benches are run while designing and are not part of CI.
      - The first cut had a two-stage amplifier with a gain of 25. The
        revised chain raises the band-pass gain instead and keeps a gain of
        5 in long 100 nA units.
-     - ``listen_power`` 21.9 uW at tt. The revised chain has a one-stage
+     - ``listen_power`` 22.25 uW at tt. The revised chain has a one-stage
        amplifier with a gain of 5 (F1), and ``threshold_sigma`` is 4.8%.
    * - R15
      - C_int V_trip / I_th was 12.3 us at ss_cold, so WAKE came 85 us
@@ -136,15 +137,15 @@ Block benches are run while designing and are not part of CI.
      - medium
      - Detection budget taken at ss_cold. I_th is now 23.8 nA at tt, which
        makes the constant near 10 us.
-     - ``power_up`` at ss_cold with the burst, 83.2 us. ``wake_6mv`` at every
-       corner, worst 23.0 us at ss_cold.
+     - ``power_up`` at ss_cold with the burst, 82.6 us. ``wake_6mv`` at every
+       corner, worst 22.3 us at ss_cold.
    * - R16
      - Shot noise of the copies and of the amplifier's bias, rectified,
        is 0.25 to 0.55 of I_th, and no noiseless transient sees it.
      - medium
      - Band limit of 1.18 to 1.28 MHz at the amplifier's input, gain of 5,
        servo from one 25 nA unit (F1).
-     - ``idle_noise``: 0.010 to 0.232 of I_th against 0.25, an estimate from
+     - ``idle_noise``: 0.010 to 0.168 of I_th against 0.25, an estimate from
        .noise, after the repair of F1.
 
 2 Second review
@@ -204,22 +205,22 @@ make no noise in a transient.
      - Copy ratio near 1 with 4 um2 copies, Gm of 17.9 uS a side, an
        amplifier gain of 5 whose input pole is the 1 to 1.5 MHz band
        limit, a servo of plus or minus 25 nA from a PTAT unit.
-     - ``idle_noise`` 0.054, 0.010 and 0.232 of I_th at tt, ss_cold and
+     - ``idle_noise`` 0.060, 0.010 and 0.168 of I_th at tt, ss_cold and
        ff_hot against 0.25. Input-referred density at 500 kHz 191, 195 and
        201 nV per root hertz. ``noise_wakes``: no WAKE pulse in 335 us of
-       noisy idle after ready at any corner (integrator peak 9.9 mV at
-       ff_hot against a 300 mV trip).
+       noisy idle after ready at any corner (integrator peak 7.3 mV at
+       ff_hot against a 330 mV trip). The same bench bounds the false-wake
+       rate under 10^-27 per second (an estimate).
    * - F2
      - threshold_sigma met 0.12 by 0.001, and 2 of 40 samples left the
        threshold window.
      - high
      - Larger copies at k near 1, amplifier gain of 5 in long 100 nA
        units, threshold sink from two of eight 100 nA units.
-     - ``threshold_sigma`` 0.048 over 40 samples at tt, so the 0.06
-       stretch row is met too. Every sample lies in 2.53 to 3.22 mV. The
-       bench prints each sample's band-pass gain (sigma 0.15 uA/V on
-       3.55), rectifier transfer and I_th, and the stepped-amplitude
-       threshold beside the computed one (2.97 against 2.95 mV at tt).
+     - ``threshold_sigma`` 0.059 over 40 samples at tt, so the 0.06
+       stretch row is met too. Every sample lies in 2.67 to 3.53 mV. The
+       bench prints each sample's band-pass gain, rectifier transfer and
+       I_th, and the stepped-amplitude threshold beside the computed one.
    * - F3
      - hd2 was taken on the copy difference, which cancels the second
        harmonic of matched halves, so its 112.8 dB was the simulator's
@@ -229,7 +230,9 @@ make no noise in a transient.
        figure.
      - ``hd2`` 14.1 dB at tt (15.4 dB at the other copy), extracted core,
        against the 40 dB stretch goal, which is missed. Each copy carries
-       24 nA of DC and the 10 mV tone swings it by some 18 nA.
+       24 nA of DC and the 10 mV tone swings it by some 18 nA. Three
+       attempts on modified schematic copies reached 13.9 to 19.9 dB, and
+       the goal is out of reach within the power and matching rows.
    * - F4
      - The core halves and the servo can rest away from their operating
        point, and no bench ramped the supply with EN high.
@@ -271,7 +274,8 @@ the cases below.
      - Servo range of plus or minus 25 nA from one 25 nA PTAT unit.
      - ``threshold`` prints each sample's servo output and its margin to
        both ends: outputs from -13.8 to +20.0 nA over 40 samples at tt,
-       least margin 4.7 nA. ``idle_rect`` at most 0.197 of I_th.
+       least margin 4.7 nA (earlier run). ``idle_rect`` at most 0.141 of
+       I_th.
    * - R19
      - With EN high through a supply ramp the flip-flops are never reset,
        so ready can rise on the first clock edge before the comparator is
@@ -292,6 +296,6 @@ the cases below.
      - medium
      - Chain sized from the measured band-pass gain and rectifier
        transfer, threshold sink set on the whole channel.
-     - ``threshold_window`` 2.95, 3.08 and 2.97 mV at tt, ss_cold and
-       ff_hot. ``wake_5mv`` 24.5 us at tt, ``enable_to_valid`` at most
-       83.2 us.
+     - ``threshold_window`` 2.98, 3.15 and 3.11 mV at tt, ss_cold and
+       ff_hot. ``wake_5mv`` 24.8 us at tt, ``enable_to_valid`` at most
+       82.6 us.

@@ -45,6 +45,14 @@ wire loads. The run times are those of one run with two cores.
      - ``linearity.csv``
      - hd2_sweep at tt, 2 to 20 mV
      - 1 min 6 s
+   * - ``make records-q-samples``
+     - ``q_samples.csv``
+     - biquad_ac at tt, 40 mismatch samples
+     - about 1 min
+   * - ``make records-idle-wakes``
+     - ``idle_wakes.csv``
+     - wake_sweep at tt with no input, 40 mismatch samples
+     - about 15 min
 
 The model records below ran on the Verilog-A model of the channel, with the
 parameters that the model bench fitted on the same transistors at each corner.
@@ -123,19 +131,19 @@ latency at each amplitude at tt.
    * - 3
      - no wake within 200 us
    * - 3.5
-     - 66.91
+     - 67.02
    * - 4
-     - 39.60
+     - 39.64
    * - 5
-     - 24.78
+     - 24.80
    * - 6
-     - 18.98
+     - 19.01
    * - 8
-     - 13.73
+     - 13.74
    * - 12
      - 9.72
    * - 20
-     - 6.98
+     - 6.99
 
 .. image:: wake_latency.png
 
@@ -182,7 +190,7 @@ the transistors. The rejection at tt is given below.
    * - 15
      - 12.2
      - 11.0
-     - 29.4
+     - 29.3
    * - 20
      - 10.0
      - 9.0
@@ -290,19 +298,19 @@ the model are listed below.
      - ss_cold
      - ff_hot
    * - 5 mV burst alone
-     - 20.1 us
+     - 20.2 us
      - 24.0 us
      - 20.7 us
    * - 20 mV at 150 kHz alone
      - wakes after 16.7 us
-     - wakes after 11.8 us
+     - wakes after 12.1 us
      - wakes after 20.1 us
    * - 20 mV at 150 kHz and the burst
      - woken by the tone
      - woken by the tone
      - woken by the tone
    * - 20 mV at 1.5 MHz alone
-     - wakes after 176.6 us
+     - wakes after 177.7 us
      - no wake
      - wakes after 35.3 us
    * - 20 mV at 1.5 MHz and the burst
@@ -318,5 +326,20 @@ these cases the tone never masks the burst.
 
 Note that the model's latencies are shorter than those of the transistors.
 The 5 mV burst alone takes 24.8, 29.5 and 23.1 us on the transistors
-(Section 3), against 20.1, 24.0 and 20.7 us on the model, so every latency in
+(Section 3), against 20.2, 24.0 and 20.7 us on the model, so every latency in
 this table is a lower bound.
+
+8 Mismatch samples
+==================
+
+The core's currents are sums of mirrored ones, so its Q should hold in every
+mismatch sample. ``make records-q-samples`` runs biquad_ac in the 40
+fixed-seed samples at tt: Q lies between 1.285 and 1.364 and f0 between 466.2
+and 499.5 kHz, against 1.1 to 2.0 and 400 to 625 kHz.
+
+``make records-idle-wakes`` runs the whole channel with no input from EN to
+260 us in the same 40 samples. No sample raises WAKE. A first run of this
+record, at the looser tolerance used before, gave one WAKE pulse in sample 1,
+which a numerical flip of the ready flop caused (see the design note on the
+sequencer latch flip).
+

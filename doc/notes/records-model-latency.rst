@@ -23,6 +23,6 @@ affected. Latencies taken from the model, as in the blocker record, are short
 by 2 to 6 us and must be read as lower bounds.
 
 After the comparator reference became VDD / 6 and the rectifier's stack
-diodes were resized, the records were run again. The model gave 20.1, 24.0
+diodes were resized, the records were run again. The model gave 20.2, 24.0
 and 20.7 us against 24.8, 29.5 and 23.1 us on the transistors, short by 2.4 to
 5.5 us.

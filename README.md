@@ -30,98 +30,84 @@ raise READY before the channel is biased.
 
 ## 2 Results
 
-The table lists every row of the sign-off configuration from `make check` at
-commit 5afd9a7 on 2026-12-24 (signoff 1.6c), at the corners tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In every whole-channel bench
-the biquad core is the Magic extraction of its layout, and the other blocks
-are schematics with estimated wire loads. signoff's own table labels these
-rows "met on the schematic", which is its word for transistor-level figures in
-a configuration of kind models; the run's netlists show the extracted core.
-The rows below the logic rows are the project's own. Noise figures are
-estimates from .noise, because ngspice's devices make no noise in a transient.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the channel's
+characteristics, curves and records. The table below lists every row of the
+sign-off configuration from `make check` at commit 923fd8e on 2026-12-24
+(signoff 1.6c), which ended SIGNOFF PASS for both configurations, at the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In
+every whole-channel bench the biquad core is the Magic extraction of its
+layout, and the other blocks are schematics with estimated wire loads.
+signoff's own table labels these rows "met on the schematic", which is its
+word for transistor-level figures in a configuration of kind models; the
+run's netlists show the extracted core. The rows below the flow rows are the
+project's own. Noise figures are estimates from .noise, because ngspice's
+devices make no noise in a transient.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.5 | | | extracted core | met |
-| wake_corners: 6 mV burst to WAKE (us) | at most 60 | 18.9 | 23.0 | 15.0 | extracted core | met |
+| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.8 | | | extracted core | met |
+| wake_corners: 6 mV burst to WAKE (us) | at most 60 | 19.0 | 22.3 | 17.3 | extracted core | met |
 | reject_150k: wakes on a 4 mV tone at 150 kHz | 0 | 0 | 0 | 0 | extracted core | met |
 | reject_1m5: wakes on a 4 mV tone at 1.5 MHz | 0 | 0 | 0 | 0 | extracted core | met |
 | f0: band-pass centre frequency (kHz) | 400 to 625 | 486.4 | 425.9 | 557.1 | extracted core | met |
 | q: band-pass pole Q | 1.1 to 2.0 | 1.327 | 1.354 | 1.294 | extracted core | met |
-| stability: least phase margin (deg) | at least 45 | 56.0 | 47.3 | 67.4 | extracted core | met |
-| threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.048 | | | extracted core | met |
-| threshold_sigma_stretch | at most 0.06 | 0.048 | | | extracted core | met (stretch) |
-| hd2_stretch: second harmonic rejection, worse copy (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch) |
-| listen_power (uW) | at most 35 | 21.9 | | | extracted core | met |
-| power_down: supply current (nA) | at most 100 | 2.4 | 1.9 | 5.4 | extracted core | met |
-| enable_to_valid (us) | at most 100 | 78.6 | 83.2 | 76.6 | extracted core | met |
+| stability: least phase margin (deg) | at least 45 | 57.0 | 48.3 | 67.7 | extracted core | met |
+| threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.059 | | | extracted core | met |
+| threshold_sigma_stretch | at most 0.06 | 0.059 | | | extracted core | met (stretch) |
+| hd2_stretch: second harmonic rejection, worse copy (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch, out of reach) |
+| listen_power (uW) | at most 35 | 22.25 | | | extracted core | met |
+| power_down: supply current (nA) | at most 100 | 2.4 | 1.9 | 5.3 | extracted core | met |
+| enable_to_valid (us) | at most 100 | 78.8 | 82.6 | 77.3 | extracted core | met |
 | startup: loops away from their operating point | 0 | 0 | 0 | 0 | extracted core | met |
 | spurious_flags, supply ramps included | 0 | 0 | 0 | 0 | extracted core | met |
-| model_f0 | | | | | | not built |
-| headroom: least Vds - Vdsat (mV) | at least 100 | 166.5 | 163.6 | 145.4 | extracted core | met |
-| headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 149.7 | extracted core | met |
+| model_f0: model f0 against the transistors (%) | at most 5 | 2.26 | 2.03 | 2.56 | model and extracted core | met |
+| logic_bench: failures, RTL and gates | 0 | 0 | | | Icarus | met |
+| logic_reset: outputs unknown after the clear, RTL and gates | 0 | 0 | | | Icarus | met |
+| setup_slow, hold_slow: slacks at ss, -40 C, 1.60 V (ns) | at least 0 | 96.37, 1.369 | | | routed sequencer | met |
+| setup_fast, hold_fast: slacks at ff, -40 C, 1.95 V (ns) | at least 0 | 98.92, 0.296 | | | routed sequencer | met |
+| route_violations: routing and antenna violations | 0 | 0 | | | routed sequencer | met |
+| headroom: least Vds - Vdsat (mV) | at least 100 | 166.5 | 163.6 | 145.3 | extracted core | met |
+| headroom_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 100 | | | 117.9 | extracted core | met |
 | follower_vds: least Vds of M1 (mV) | at least 200 | 278.3 | 266.4 | 297.9 | extracted core | met |
 | follower_vds_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 200 | | | 297.4 | extracted core | met |
 | f0_ss_hot, f0_ff_cold: f0 at the crossings (kHz) | 400 to 625 | | 435.2 | 548.8 | extracted core | met |
 | q_ss_hot, q_ff_cold: Q at the crossings | 1.1 to 2.0 | | 1.345 | 1.302 | extracted core | met |
-| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.95 | 3.08 | 2.97 | extracted core | met |
-| threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.53 to 3.22 | | | extracted core | met |
-| idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.0008 to 0.197 | | | extracted core | met |
-| idle_noise: rectified noise over I_th, an estimate | at most 0.25 | 0.054 | 0.010 | 0.232 | extracted core | met |
+| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.981 | 3.146 | 3.108 | extracted core | met |
+| threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.67 to 3.53 | | | extracted core | met |
+| idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.089 to 0.141 | | | extracted core | met |
+| model_f0_window: model centre frequency (kHz) | 400 to 625 | 497.2 | 434.4 | 571.1 | model | met |
+| model_threshold_window: model threshold (mV) | 2.2 to 3.8 | 3.076 | 3.208 | 3.259 | model | met |
+| idle_noise: rectified noise over I_th, an estimate | at most 0.25 | 0.060 | 0.010 | 0.168 | extracted core | met |
 | noise_wakes: WAKE pulses in 335 us of noisy idle, an estimate | 0 | 0 | 0 | 0 | extracted core | met |
 
-The idle_noise bench also prints the input-referred noise density at 500 kHz,
-191, 195 and 201 nV per root hertz at tt, ss_cold and ff_hot, and 8.2, 7.5 and
-10.7 nA rms of noise at the rectifier's input (estimates, same run). The
-threshold bench computes each sample's threshold from its band-pass gain, its
-rectifier transfer and its threshold current, and prints the stepped-amplitude
-threshold beside it as a cross-check, with the servo's output and its margin
-to either end of its plus or minus 25 nA range.
+The configuration plants three faults, and the faults check passed in the
+same run: the servo pair's drains swapped (caught by threshold_window), C2's
+side drawn as 32.2 um for 23.2 um in the core's layout script (caught by
+model_f0_window, with C2 fitted near twice C1 by the model bench), and EN
+ORed with the bias-valid level in the sequencer's clear (caught by
+logic_bench). The drawn core's configuration plants a fourth (Section 3).
 
-The configuration also plants one circuit fault, the servo pair's drains in
-the order of the first cut's two-mirror amplifier, which the threshold_window
-row catches. A trial on a patched copy gave a threshold of 0 mV at tt, with
-80 nA rectified at idle. The faults check passed in the same run.
+The sequencer's figures come from command benches with no corner. The logic
+bench runs a self-checking testbench and a reset test in Icarus, each on the
+RTL and on a gate netlist that it synthesises itself with `syn/synth.tcl`.
+The flow bench runs `flow/run.sh`, the kit's stock OpenROAD flow on sky130hd
+with the slow and fast Liberty files, then times the routed block with its
+extracted parasitics in one OpenROAD session for each corner, with a 5%
+derate. The setup figures are set by the 100 ns bounds on the asynchronous
+paths from cmp and to the outputs, because the only register-to-register
+path has a whole clock period.
 
-The sequencer's rows come from command benches with no corner and are listed
-below. The figures are from `signoff sim signoff/fritone.toml logic` and
-`signoff sim signoff/fritone.toml flow`, not from the `make check` above. The
-logic bench runs a self-checking testbench and a reset test in Icarus, each on
-the RTL and on the gate netlist with the kit's cell models, and adds up their
-counts. The bench synthesises that netlist itself with `syn/synth.tcl`, as
-`make seq` does, so it never reads one older than the RTL. The flow bench runs `flow/run.sh`, the kit's stock
-OpenROAD flow on sky130hd with the slow and fast Liberty files, then times the
-routed block with its extracted parasitics in one OpenROAD session for each
-corner, with a 5% derate.
-
-| Row | Limit | Figure | Status |
-|---|---|---|---|
-| logic_bench: failures, RTL and gates | 0 | 0 | met |
-| logic_reset: outputs unknown after the clear, RTL and gates | 0 | 0 | met |
-| setup_slow: setup slack, ss -40 C 1.60 V (ns) | at least 0 | 96.37 | met |
-| hold_slow: hold slack, ss -40 C 1.60 V (ns) | at least 0 | 1.369 | met |
-| setup_fast: setup slack, ff -40 C 1.95 V (ns) | at least 0 | 98.92 | met |
-| hold_fast: hold slack, ff -40 C 1.95 V (ns) | at least 0 | 0.296 | met |
-| route_violations: routing and antenna violations | 0 | 0 | met |
-
-The testbench covers EN and the bias-valid level rising mid-period, EN rising
-10 ns before and 10 ns after a clock edge, a clear by either input while WAKE is
-high, a clock stopped low, stopped high and stopped after one edge, EN pulses
-shorter than a period (with and without an edge inside, and followed by a new
-EN), glitches of 1 us on EN and 100 ns on the bias-valid level, and WAKE
-following a behavioural comparator once ready. The comparator model drives an
-unknown level while it is unbiased, so a sequencer that lets cmp through
-before ready shows an unknown WAKE. The setup figures are set by the 100 ns
-bounds on the asynchronous paths from cmp and to the outputs, because the
-only register-to-register path has a whole clock period. A planted fault that
-ORs EN with the bias-valid level in the clear term is caught by logic_bench.
-
-Rows that are not met, and parts that are not built yet, are listed with their
-reasons in `signoff/pending`, which `make check` prints at the end. The block
-benches were also run at the crossings of the ranges, outside CI
-(`make crossings`), with the results in `doc/crossings.rst`. Design failures
-met on the way, with their causes and fixes, are in `doc/notes/`. The review of
-the plan and the test that covers each finding are in `doc/design_review.rst`.
+The only row not met is the second harmonic stretch goal, which gates
+nothing and is listed in `signoff/pending` with the analysis and three
+attempts that show it out of reach. The records too long for CI (band-pass
+curves, wake latency against amplitude, the threshold and Q of 40 samples,
+no-input wakes of 40 samples, the second harmonic against amplitude, and the
+interferer map and blocker cases on the Verilog-A model) are make targets
+described in `doc/records.rst`. The block benches were also run at the
+crossings of the ranges, outside CI (`make crossings`), with the results in
+`doc/crossings.rst`. Design failures met on the way, with their causes and
+fixes, are in `doc/notes/`. The review of the plan and the test that covers
+each finding are in `doc/design_review.rst`.
 
 ## 3 Drawn biquad core
 
@@ -140,7 +126,7 @@ extraction of this layout. `make layout-png` redraws the plot below.
 ![fritone_biquad layout](doc/fritone_biquad_layout.png)
 
 The drawn core has its own configuration, `signoff/fritone_biquad.toml`, which
-ends SIGNOFF PASS. The same `make check` at commit 5afd9a7 gave the figures
+ends SIGNOFF PASS. The same `make check` at commit 923fd8e gave the figures
 below, all from the extracted core driven and loaded as in the channel.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
@@ -192,8 +178,9 @@ machine.
 | Magic, netgen and KLayout | DRC, extraction and LVS of the drawn core (run by signoff), and its plot |
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
-which is where the channel is today.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+Both configurations end SIGNOFF PASS today, and the pending list holds only
+the second harmonic stretch goal, which gates nothing.
 
 ## 6 Files
 
