@@ -36,6 +36,17 @@ def save(figure, path, bottom=0.0):
     plt.close(figure)
 
 
+def amplitude_axis(axis, ticks, xlabel, ylabel):
+    axis.set_xscale("log")
+    axis.set_xticks(ticks)
+    axis.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+
+
 # ----------------------------------------------------------------------
 # Band-pass response
 # ----------------------------------------------------------------------
@@ -84,14 +95,8 @@ def plot_wake(records, target):
         axis.plot(column(header, failed, "amplitude_mv"), [0] * len(failed), "s", color="k",
                   label="run failed")
     axis.plot([5, 6], [40, 60], "v", color="0.4", label="limits at 5 mV (tt) and 6 mV (every corner)")
-    axis.set_xscale("log")
-    axis.set_xticks([3, 4, 5, 6, 8, 12, 20])
-    axis.set_xticklabels(["3", "4", "5", "6", "8", "12", "20"])
-    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axis.set_xlabel("burst amplitude, differential peak (mV)")
-    axis.set_ylabel("burst start to WAKE (us)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    amplitude_axis(axis, [3, 4, 5, 6, 8, 12, 20], "burst amplitude, differential peak (mV)",
+                   "burst start to WAKE (us)")
     axis.set_title("Wake latency at 500 kHz, tt, 1.8 V, 27 C (transistors, extracted core)", fontsize=9)
     save(figure, target)
 
@@ -136,14 +141,8 @@ def plot_linearity(records, target):
                         ("difference_db", "copy difference d")):
         axis.plot(amplitude, column(header, good, name), "o-", label=label)
     axis.plot([10], [40], "v", color="0.4", label="stretch goal at 10 mV, one output")
-    axis.set_xscale("log")
-    axis.set_xticks([2, 5, 10, 20])
-    axis.set_xticklabels(["2", "5", "10", "20"])
-    axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axis.set_xlabel("tone amplitude at 500 kHz, differential peak (mV)")
-    axis.set_ylabel("fundamental over second harmonic (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
+    amplitude_axis(axis, [2, 5, 10, 20], "tone amplitude at 500 kHz, differential peak (mV)",
+                   "fundamental over second harmonic (dB)")
     axis.set_title("Second harmonic rejection, tt, 1.8 V, 27 C (transistors, extracted core)", fontsize=9)
     save(figure, target)
 
