@@ -7,6 +7,7 @@ The rectifier's output (RO) and threshold sink (ITH) pins are named apart so tha
 bench can hold them at a voltage and read their currents; joined to vint they make the
 channel's integrator node, as in spice/fritone.spice.
 """
+import math
 import re
 import subprocess
 
@@ -54,3 +55,14 @@ def printed(log):
             except ValueError:
                 continue
     return values
+
+
+def required(values, names):
+    """The named values, in order, failing on any that is missing or not finite."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} missing from the ngspice log")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise MeasureError(f"{', '.join(bad)} not finite in the ngspice log")
+    return [values[name] for name in names]

@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from fritone import threshold as threshold_bench
-from fritone.channel import printed, reference_current, simulate
+from fritone.channel import printed, reference_current, required, simulate
 from fritone.measure import MeasureError, bandpass, read_wrdata, threshold
 
 PROBE_FREQUENCY = 500e3
@@ -245,16 +245,6 @@ def checked(log, name):
     if found:
         raise MeasureError(f"{name}: ngspice reported '{found.group(0).strip()}'")
     return log
-
-
-def required(values, names):
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} missing from the ngspice log")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise MeasureError(f"{', '.join(bad)} not finite in the ngspice log")
-    return [values[name] for name in names]
 
 
 def complex_value(values, name):

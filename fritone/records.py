@@ -8,13 +8,12 @@ as failed, with the reason, so that a gap in a curve is always explained in its 
 """
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from fritone.channel import printed
+from fritone.channel import printed, required
 from fritone.measure import MeasureError, bandpass, harmonic_rejection, read_wrdata, rising_edges
 
 LOGIC_HIGH = 0.5
@@ -63,14 +62,11 @@ def sample_figures(path, names):
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path}: missing")
-    values = printed(path.read_text())
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: {', '.join(missing)} missing")
-    bad = [name for name in names if not math.isfinite(values[name])]
-    if bad:
-        raise MeasureError(f"{path}: {', '.join(bad)} not finite")
-    return {name: values[name] for name in names}
+    try:
+        found = required(printed(path.read_text()), names)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return dict(zip(names, found))
 
 
 def spice_number(text):
