@@ -49,8 +49,8 @@ build/models/fritone.osdi: models/fritone.va
 
 gds: build/gds/fritone_biquad.gds
 
-build/gds/fritone_biquad.gds: scripts/draw_biquad.py
-	$(PYTHON) scripts/draw_biquad.py --out $@
+build/gds/fritone_biquad.gds: layout/fritone_biquad.py
+	$(PYTHON) layout/fritone_biquad.py --out $@
 
 layout-png: doc/fritone_biquad_layout.png
 

@@ -112,7 +112,7 @@ each finding are in `doc/design_review.rst`.
 ## 3 Drawn biquad core
 
 The biquad core, fritone_biquad with its PMOS mirrors and its four MIM
-capacitors, is drawn by `scripts/draw_biquad.py` (`make gds`, part of
+capacitors, is drawn by `layout/fritone_biquad.py` (`make gds`, part of
 `make build`). The sizes and counts of its devices sit in one table at the top
 of the script and must follow `spice/fritone_biquad.spice`, which carries no
 wire loads. M2 and its copy units of each half share two isolated p-wells
@@ -194,7 +194,8 @@ The repository is laid out as below.
 | `models/` | the channel's Verilog-A model, described in `doc/model.rst` |
 | `benches/` | ngspice decks of the sign-off rows and the block benches, and in `benches/logic/` the sequencer's SystemVerilog benches |
 | `fritone/` | measurement code that the benches call |
-| `scripts/` | gm/ID sweep, netlist converter for the sequencer, layout of the biquad core, demo and layout plots |
+| `scripts/` | gm/ID sweep, netlist converter for the sequencer, demo and layout plots |
+| `layout/` | one gdstk script for each drawn cell, and the device and row drawing that they share |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | design review, records, design notes and plots; `doc/records/` holds the committed records |
