@@ -47,14 +47,17 @@ build/models/fritone.osdi: models/fritone.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-gds: build/gds/fritone_biquad.gds
+# One script for each drawn cell in layout/, beside the drawing they share
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/fritone*.py))
 
-build/gds/fritone_biquad.gds: layout/fritone_biquad.py
-	$(PYTHON) layout/fritone_biquad.py --out $@
+gds: $(DRAWN:%=build/gds/%.gds)
 
-layout-png: doc/fritone_biquad_layout.png
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py --out $@
 
-doc/fritone_biquad_layout.png: build/gds/fritone_biquad.gds scripts/plot_layout.py
+layout-png: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds scripts/plot_layout.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
 
 # ----------------------------------------------------------------------
