@@ -68,7 +68,8 @@ bench: build
 
 demo: build
 	signoff sim $(CONFIG) wake_5mv --corner tt
-	$(PYTHON) scripts/plot_wake.py build/signoff/fritone.sim.wake_5mv/spec/wake_5mv/tt/demo.txt doc/wake_5mv.png
+	$(PYTHON) scripts/plot_wake.py build/signoff/fritone.sim.wake_5mv/spec/wake_5mv/tt/demo.txt \
+		build/signoff/fritone.sim.wake_5mv/netlists doc/wake_5mv.png
 
 # Block benches and key rows at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
