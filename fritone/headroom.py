@@ -10,12 +10,12 @@ TRIODE, which work below saturation by design, are left out. Every other device 
 saturated with margin, so its margin is counted.
 """
 import os
-import re
 import sys
 from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError
+from fritone.netlist import MOSFET, master, mosfets, signature, subcircuits
 
 BLOCKS = blocks("vint", "vint")
 
@@ -42,58 +42,39 @@ run
 .end
 """
 
-MOSFET = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$", re.IGNORECASE)
 OFF_CURRENT = 100e-12
+# Devices that work below saturation by design, by cell and terminals (drain, gate, source),
+# since the extracted blocks renumber their devices
 TRIODE = {
-    "xbias.xcasn2": "stack device below the cascode-bias diode, sets Vdsat of the output cascodes",
-    "xrect.xwn": "READY switch of the conveyor's fast mode, closed in operation",
-    "xrect.xwp": "READY switch of the conveyor's fast mode, closed in operation",
-    "xcmp.xhystsw": "hysteresis switch",
-    "xcmp.xmirror1": "comparator first-stage output, resting at a rail",
-    "xcmp.xmirror2": "comparator first-stage output, resting at a rail",
-    "xcmp.xmirror3": "comparator first-stage output, resting at a rail",
-    "xcmp.xhyst1": "comparator hysteresis leg, resting at a rail",
-    "xcmp.xhyst2": "comparator hysteresis leg, resting at a rail",
-    "xcmp.xgain": "comparator output stage, resting at a rail",
-    "xcmp.xload1": "comparator output stage load, resting at a rail",
-    "xcmp.xload2": "comparator output stage load, resting at a rail",
-    "xcmp.xsense": "bias detector pull-up, resting at a rail",
-    "xcmp.xoutp": "output inverter",
-    "xcmp.xoutn": "output inverter",
-    "xrect.xip": "READY inverter",
-    "xrect.xin": "READY inverter",
-    "xbias.xvalp": "bias-valid current leg, pulled into triode once the bias is present",
-    "xbias.xlvl1": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl2": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl3": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl4": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl5": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl6": "bias-valid supply stack, fully on in triode",
-    "xbias.xlvl7": "bias-valid supply stack, fully on in triode",
-    "xbias.xtripsw": "comparator reference divider switch, fully on",
+    ("fritone_bias", "nstack", "ncasc", "vss"): "stack device below the cascode-bias diode, sets Vdsat of the output cascodes",
+    ("fritone_rect", "dn", "ready", "fn"): "READY switch of the conveyor's fast mode, closed in operation",
+    ("fritone_rect", "fp", "ready", "dp"): "READY switch of the conveyor's fast mode, closed in operation",
+    ("fritone_cmp", "stage1", "stage2", "hyst"): "hysteresis switch",
+    ("fritone_cmp", "stage1", "left", "vss"): "comparator first-stage output, resting at a rail",
+    ("fritone_cmp", "hyst", "left", "vss"): "comparator hysteresis leg, resting at a rail",
+    ("fritone_cmp", "stage2", "stage1", "vss"): "comparator output stage, resting at a rail",
+    ("fritone_cmp", "stage2", "ib", "vdd"): "comparator output stage load, resting at a rail",
+    ("fritone_cmp", "alive", "ib", "vdd"): "bias detector pull-up, resting at a rail",
+    ("fritone_cmp", "cmp", "stage2", "vdd"): "output inverter",
+    ("fritone_cmp", "cmp", "stage2", "vss"): "output inverter",
+    ("fritone_rect", "readyb", "ready", "vdd"): "READY inverter",
+    ("fritone_rect", "readyb", "ready", "vss"): "READY inverter",
+    ("fritone_bias", "valid_sense", "iref", "vdd"): "bias-valid current leg, pulled into triode once the bias is present",
+    ("fritone_bias", "level_sense", "enable_b", "level1"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level1", "enable_b", "level2"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level2", "enable_b", "level3"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level3", "enable_b", "level4"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level4", "enable_b", "level5"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level5", "enable_b", "level6"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "level6", "enable_b", "vdd"): "bias-valid supply stack, fully on in triode",
+    ("fritone_bias", "trip_top", "enable_b", "vdd"): "comparator reference divider switch, fully on",
 }
+TRIODE_SIGNATURES = {(cell, signature(d, g, s)) for cell, d, g, s in TRIODE}
 
 
-def subcircuits(text):
-    found = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1].lower()
-            found[current] = []
-        elif head == ".ends":
-            current = None
-        elif current and head.startswith("x"):
-            found[current].append(words)
-    return found
-
-
-def devices(text, instances=BLOCKS):
-    """Hierarchical ngspice names and models of the MOSFETs under the bench's blocks, diodes left out."""
+def devices(text, instances=BLOCKS, triode=TRIODE_SIGNATURES):
+    """Hierarchical ngspice names, models and triode flags of the MOSFETs under the bench's
+    blocks, diodes left out."""
     library = subcircuits(text)
     result = []
 
@@ -101,13 +82,14 @@ def devices(text, instances=BLOCKS):
         if cell not in library:
             raise MeasureError(f"subcircuit {cell} is not in the netlist")
         for words in library[cell]:
-            master = next((w for w in reversed(words) if "=" not in w), "").lower()
+            model = master(words)
             name = f"{path}.{words[0].lower()}"
-            if MOSFET.match(master):
-                if words[1].lower() != words[2].lower():
-                    result.append((name, master))
-            elif master in library:
-                walk(name, master)
+            if MOSFET.match(model):
+                drain, gate, source = (w.lower() for w in words[1:4])
+                if drain != gate:
+                    result.append((name, model, (cell, signature(drain, gate, source)) in triode))
+            elif model in library:
+                walk(name, model)
 
     for line in instances.splitlines():
         words = line.split()
@@ -123,11 +105,8 @@ def followers(text, core="fritone_biquad", instance="xbiquad"):
 
     The extracted core renumbers its devices, so M1 is found by its terminals.
     """
-    cell = subcircuits(text).get(core)
-    if cell is None:
-        raise MeasureError(f"subcircuit {core} is not in the netlist")
-    found = [f"{instance}.{words[0].lower()}" for words in cell
-             if len(words) > 4 and words[2].lower() in ("np", "nn") and words[3].lower() in ("tp", "tn")]
+    found = [f"{instance}.{name}" for name, drain, gate, source, _ in mosfets(text, core)
+             if gate in ("np", "nn") and source in ("tp", "tn")]
     if len(found) != 2:
         raise MeasureError(f"{len(found)} followers found in {core}, two expected")
     return found
@@ -139,23 +118,23 @@ def probe(name, master, quantity):
 
 def deck(header, netlist, vdd, temp, found):
     prints = []
-    for index, (name, master) in enumerate(found):
+    for index, (name, model, _) in enumerate(found):
         for quantity in ("id", "vds", "vdsat"):
-            prints.append(f"let q{index}_{quantity} = {probe(name, master, quantity)}")
+            prints.append(f"let q{index}_{quantity} = {probe(name, model, quantity)}")
             prints.append(f'echo "q{index}_{quantity} = $&q{index}_{quantity}"')
     return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
                        blocks=BLOCKS, prints="\n".join(prints))
 
 
-def margins(log, found, triode=TRIODE):
+def margins(log, found):
     values = printed(log)
     result = []
-    for index, (name, _) in enumerate(found):
+    for index, (name, _, triode) in enumerate(found):
         try:
             current, vds, vdsat = (values[f"q{index}_{q}"] for q in ("id", "vds", "vdsat"))
         except KeyError:
             raise MeasureError(f"operating point of {name} missing from the log") from None
-        if name in triode or abs(current) < OFF_CURRENT:
+        if triode or abs(current) < OFF_CURRENT:
             continue
         result.append((abs(vds) - abs(vdsat), name))
     if not result:
@@ -166,7 +145,7 @@ def margins(log, found, triode=TRIODE):
 def follower_vds(log, found, names):
     """Least Vds of the named devices."""
     values = printed(log)
-    index = {name: number for number, (name, _) in enumerate(found)}
+    index = {name: number for number, (name, _, _) in enumerate(found)}
     drops = []
     for name in names:
         if name not in index or f"q{index[name]}_vds" not in values:

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, sine_amplitude, threshold
+from fritone.netlist import drain_current
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3, 10e-3, 15e-3]
 FREQUENCY = 500e3
@@ -59,8 +60,8 @@ save i(vro) i(vith) i(vbpp) i(vbpn)
 op
 let ith_op = -i(vith)
 let ro_op = i(vro)
-let servo = @m.xrect.xslo.msky130_fd_pr__pfet_01v8[id] - @m.xrect.xsa.msky130_fd_pr__nfet_01v8_lvt[id]
-let servo_range = @m.xrect.xst.msky130_fd_pr__nfet_01v8[id]
+let servo = {servo_out} - ({servo_in})
+let servo_range = {servo_tail}
 echo "ith_op = $&ith_op"
 echo "ro_op = $&ro_op"
 echo "servo = $&servo"
@@ -101,6 +102,13 @@ def measured(name, kind, vector, index):
     return [f"meas tran {name} {kind} {vector} from={start:.4g} to={end:.4g}", f'echo "{name} = $&{name}"']
 
 
+def servo_probes(text):
+    """Currents of the servo's output mirror, its pair's X1 side and its tail, found by terminals."""
+    return {"servo_out": drain_current(text, "fritone_rect", "xrect", "x1", "sl", "vdd"),
+            "servo_in": drain_current(text, "fritone_rect", "xrect", "x1", "sz", "st"),
+            "servo_tail": drain_current(text, "fritone_rect", "xrect", "st", "nref", "vss")}
+
+
 def deck(header, netlist, vdd, temp):
     pwl, stop = envelope()
     measures = []
@@ -112,7 +120,8 @@ def deck(header, netlist, vdd, temp):
         measures += measured(f"d_rms{index}", "rms", "copy_difference", index)
     return DECK.format(header=header, netlist=netlist, vdd=vdd, iref=f"{reference_current(temp):.5g}",
                        blocks=blocks(copies=("bpp_core", "bpn_core")), envelope=pwl,
-                       frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures))
+                       frequency=f"{FREQUENCY:g}", hold=HOLD, stop=f"{stop:.4g}", measures="\n".join(measures),
+                       **servo_probes(Path(netlist).read_text()))
 
 
 def parse(log):

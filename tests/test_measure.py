@@ -8,6 +8,7 @@ import pytest
 
 from fritone.measure import (MeasureError, bandpass, harmonic_rejection, mean_over, read_wrdata,
                              rising_edges, threshold)
+from fritone.netlist import signature
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -239,8 +240,10 @@ def test_headroom_finds_nested_devices_and_ranks():
     from fritone import headroom as bench
     netlist = (CASES / "headroom_cells.spice").read_text()
     blocks = "Xa vdd 0 in out cell_a\n"
-    found = bench.devices(netlist, blocks)
-    assert [name for name, _ in found] == ["xa.xm1", "xa.xsw1", "xa.xinner.xm2", "xa.xinner.xm3"]
+    switch = {("cell_a", signature("out", "en", "vss"))}
+    found = bench.devices(netlist, blocks, triode=switch)
+    assert [name for name, _, _ in found] == ["xa.xm1", "xa.xsw1", "xa.xinner.xm2", "xa.xinner.xm3"]
+    assert [flag for _, _, flag in found] == [False, True, False, False]
     assert found[3][1] == "sky130_fd_pr__pfet_01v8_hvt"
     log = "\n".join([
         "q0_id = 1e-6", "q0_vds = 0.5", "q0_vdsat = 0.1",
@@ -248,11 +251,18 @@ def test_headroom_finds_nested_devices_and_ranks():
         "q2_id = -2e-6", "q2_vds = -0.3", "q2_vdsat = -0.25",
         "q3_id = -1e-7", "q3_vds = -0.4", "q3_vdsat = -0.2",
     ])
-    ranked = bench.margins(log, found, triode={"xa.xsw1": "switch"})
+    ranked = bench.margins(log, found)
     assert [name for _, name in ranked] == ["xa.xinner.xm2", "xa.xinner.xm3", "xa.xm1"]
     assert ranked[0][0] == pytest.approx(0.05)
     assert ranked[1][0] == pytest.approx(0.2)
     assert ranked[2][0] == pytest.approx(0.4)
+
+
+def test_headroom_triode_switch_found_with_its_ends_swapped():
+    from fritone import headroom as bench
+    netlist = (CASES / "headroom_cells.spice").read_text().replace("XSW1 OUT EN VSS", "XSW1 VSS EN OUT")
+    found = bench.devices(netlist, "Xa vdd 0 in out cell_a\n", triode={("cell_a", signature("out", "en", "vss"))})
+    assert [flag for _, _, flag in found] == [False, True, False, False]
 
 
 def test_headroom_missing_device_fails():
@@ -329,7 +339,7 @@ def test_headroom_finds_both_followers_and_the_lower():
     found = bench.devices(netlist, "Xbiquad vdd 0 tp tn bpp bpn ib fritone_biquad\n")
     names = bench.followers(netlist)
     assert names == ["xbiquad.x1", "xbiquad.x3"]
-    index = {name: number for number, (name, _) in enumerate(found)}
+    index = {name: number for number, (name, _, _) in enumerate(found)}
     for first, second in ((0.31, 0.27), (0.27, 0.31)):
         log = f"q{index['xbiquad.x1']}_vds = {first}\nq{index['xbiquad.x3']}_vds = {second}\n"
         drop, name = bench.follower_vds(log, found, names)
