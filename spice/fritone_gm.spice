@@ -24,13 +24,9 @@ Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16 
 Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
 
 * The per-side Gm is gm/(2 + gm R), so the 1.8 kOhm of the shortest resistor
-* is all that 18 uS leaves room for.
-Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.5
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-Cw_src_p  src_p  VSS  5f
-Cw_src_n  src_n  VSS  5f
+* is all that 18 uS leaves room for. Magic reads a drawn body of 0.5 um as
+* 0.34 um of resistor between its contact heads, under the 0.35 um width rule,
+* so the body is 0.51 um.
+Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.51
 
 .ends fritone_gm

@@ -1,0 +1,197 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# fritone_gm.py  layout of the fritone_gm transconductor
+# ----------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from devices import TAP, TRUNK, TRUNK_PITCH, Layout, Row, snap, spread
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ----------------------------------------------------------------------
+# Device table
+# ----------------------------------------------------------------------
+
+# Sizes in um. Fingers share one diffusion within a unit.
+#           kind    W       L     count  fingers
+DEVICES = {
+    "IN":  ("pfet", 320.0,  0.5,  2,     16),     # input pair, Xinp and Xinn
+    "TL":  ("pfet",  76.0,  4.0,  2,     38),     # split tails
+    "PB":  ("pfet",   2.0,  4.0,  2,      1),     # IB diode units
+}
+
+# degeneration resistor, res_high_po_0p35
+RES_W = 0.35
+RES_L = 0.51
+RES_HEAD = 2.08       # poly beyond the body, holds the 2 um contact slot
+RES_PITCH = 0.83      # stripe pitch, poly to poly 0.48
+RES_LAYERS = {"polyres": (66, 13), "rpm": (86, 20)}
+
+# Units per finger group: the pair in units of two fingers, the tails too.
+PAIR_FINGERS = 2
+TAIL_FINGERS = 2
+
+# Tail rows, A for Xtailp, B for Xtailn, P for a bias diode unit. Rows 3
+# and 4 are rows 2 and 1 turned end for end with A and B exchanged.
+TAIL_ROWS = ["ABBAABBAAB", "ABBAPABBAA", "BBAABPBAAB", "BAABBAABBA"]
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+
+def unit(key, s, g, d, fingers=None):
+    kind, w, l, _, all_fingers = DEVICES[key]
+    return [{"kind": kind, "w": w / all_fingers, "l": l, "nf": fingers or all_fingers,
+             "s": s, "g": g, "d": d}]
+
+
+def marker(cell, layer, x0, y0, x1, y1):
+    number, datatype = RES_LAYERS[layer]
+    cell.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                  layer=number, datatype=datatype))
+
+
+def resistor(lay, y):
+    """Body and two dummy stripes across x = 0, heads strapped below."""
+    cell = lay.cell
+    end = RES_L / 2 + RES_HEAD
+    half = RES_W / 2
+    stripes = [y - RES_PITCH, y, y + RES_PITCH]
+    bar = end + 0.4
+    for centre in stripes:
+        active = centre == y
+        cell.rect("poly", -end, centre - half, end, centre + half)
+        marker(cell, "polyres", -RES_L / 2, centre - half, RES_L / 2, centre + half)
+        cell.rect("npc", -end - 0.095, centre - half - 0.095, end + 0.095, centre + half + 0.095)
+        for side in (-1, 1):
+            inner = RES_L / 2
+            cell.rect("licon", side * inner, centre - 0.095, side * (inner + 2.0), centre + 0.095)
+            outer = end if active else bar + 0.17
+            cell.rect("li", side * (inner - 0.08), centre - half, side * outer, centre + half)
+            if active:
+                for cx in spread(inner + 0.01, end - 0.1, 0.17, 0.36):
+                    cell.square("mcon", side * cx, centre, 0.17)
+                cell.rect("met1", side * (inner - 0.055), centre - 0.125, side * (end - 0.03),
+                          centre + 0.125)
+
+    cell.rect("psdm", -end - 0.11, stripes[0] - half - 0.11, end + 0.11, stripes[2] + half + 0.11)
+    marker(cell, "rpm", -end - 0.2, stripes[0] - half - 0.46, end + 0.2, stripes[2] + half + 0.46)
+
+    # substrate tap under the stripes, tied to the dummies
+    tap_top = stripes[0] - half - 0.6
+    tap_bottom = tap_top - TAP
+    middle = (tap_top + tap_bottom) / 2
+    cell.rect("tap", -bar - 0.3, tap_bottom, bar + 0.3, tap_top)
+    cell.rect("psdm", -bar - 0.425, tap_bottom - 0.125, bar + 0.425, stripes[0] - half)
+    for cx in spread(-bar - 0.18, bar + 0.18, 0.17, 0.34):
+        cell.square("licon", cx, middle, 0.17)
+    cell.rect("li", -bar - 0.26, middle - 0.085, bar + 0.26, middle + 0.085)
+    for side in (-1, 1):
+        cell.rect("li", side * bar, middle - 0.085, side * (bar + 0.17), stripes[2] + half)
+    cell.square("mcon", 0.0, middle, 0.17)
+
+    # straps down to the source and VSS buses
+    buses = {"SRC_P": tap_bottom - 0.5, "SRC_N": tap_bottom - 1.0, "VSS": tap_bottom - 1.5}
+    strap_x = RES_L / 2 + 1.0
+    lay.stub(-strap_x, y, buses["SRC_P"], "SRC_P")
+    lay.stub(strap_x, y, buses["SRC_N"], "SRC_N")
+    lay.stub(0.0, middle + 0.145, buses["VSS"], "VSS")
+    return stripes[2] + half + 0.46, buses["VSS"] - 0.16
+
+
+def draw():
+    lay = Layout("fritone_gm")
+    cell = lay.cell
+    resistor_top, y_low = resistor(lay, 0.0)
+
+    # input pair, ABBA in units of two fingers, a dummy unit at each end
+    fingers = PAIR_FINGERS
+    dummy = unit("IN", "VDD", "VDD", "VDD", fingers)
+    pair = []
+    for side in "ABBA" * (DEVICES["IN"][4] // fingers // 2):
+        if side == "A":
+            pair += unit("IN", "SRC_P", "INP", "TN", fingers)
+        else:
+            pair += unit("IN", "SRC_N", "INN", "TP", fingers)
+    row_pair = Row(lay, [{"units": dummy + pair + dummy}],
+                   ["TN", "TP", "SRC_P", "SRC_N", "VDD"], ["INP", "INN", "VDD"],
+                   resistor_top + 0.5, tap=("n", "VDD"))
+    row_pair.implants("psdm")
+
+    # tails and the IB diode, interleaved over four rows
+    rows = [row_pair]
+    nets = {"A": ("VDD", "IB", "SRC_P"), "B": ("VDD", "IB", "SRC_N")}
+    for pattern in TAIL_ROWS:
+        tail_dummy = unit("PB", "VDD", "VDD", "VDD")
+        units = []
+        for letter in pattern:
+            if letter == "P":
+                units += unit("PB", "VDD", "IB", "IB")
+            else:
+                units += unit("TL", *nets[letter], fingers=TAIL_FINGERS)
+        row = Row(lay, [{"units": tail_dummy + units + tail_dummy}],
+                  ["SRC_P", "SRC_N", "IB", "VDD"], ["IB", "VDD"], rows[-1].top + 0.3,
+                  tap=("n", "VDD"))
+        row.implants("psdm")
+        rows.append(row)
+
+    for lower, upper in zip(rows, rows[1:]):
+        assert upper.y0 > lower.top, "rows overlap"
+    implant_top = max(d[3] for d in rows[-1].diffs) + 0.125
+    x0 = min(r.x_range[0] for r in rows) - 0.4
+    x1 = max(r.x_range[1] for r in rows) + 0.4
+    cell.rect("nwell", x0, row_pair.tap_y[0] - 0.4, x1, implant_top + 0.6)
+
+    # ------------------------------------------------------------------
+    # Trunks and buses
+    # ------------------------------------------------------------------
+    # Mirror images on the two sides: the inputs, drains and sources of the
+    # two halves sit at equal distances from the array.
+    left_nets = ["SRC_P", "TN", "INP", "VDD", "VSS"]
+    right_nets = ["SRC_N", "TP", "INN", "IB"]
+    x_low = x0 - 1.0
+    x_high = x1 + 1.0
+    trunk_x = {}
+    for i, net in enumerate(left_nets):
+        trunk_x[net] = x_low - TRUNK / 2 - i * TRUNK_PITCH
+    for i, net in enumerate(right_nets):
+        trunk_x[net] = x_high + TRUNK / 2 + i * TRUNK_PITCH
+
+    spans = {}
+    for net, y, bus_x0, bus_x1 in lay.buses:
+        key = (net, round(y, 3))
+        old = spans.get(key, (bus_x0, bus_x1))
+        spans[key] = (min(old[0], bus_x0), max(old[1], bus_x1))
+    hits = {net: [] for net in trunk_x}
+    for (net, y), (bus_x0, bus_x1) in spans.items():
+        x = trunk_x[net]
+        cell.rect("met2", min(bus_x0, x) - 0.2, y - 0.16, max(bus_x1, x) + 0.2, y + 0.16)
+        cell.square("via2", x, y, 0.2)
+        hits[net].append(y)
+
+    ports = {"VDD", "VSS", "INP", "INN", "TP", "TN", "IB"}
+    for net, x in trunk_x.items():
+        ys = hits[net] + ([y_low] if net in ports else [])
+        cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
+        if net in ports:
+            cell.label(net, x, y_low)
+    return cell.cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the fritone_gm transconductor.")
+    parser.add_argument("--out", default=str(ROOT / "build/gds/fritone_gm.gds"))
+    args = parser.parse_args()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(draw())
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    x0y0, x1y1 = library.cells[0].bounding_box()
+    print(f"{args.out}: {x1y1[0] - x0y0[0]:.2f} x {x1y1[1] - x0y0[1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
