@@ -34,6 +34,11 @@ RES_LAYERS = {"polyres": (66, 13), "rpm": (86, 20)}
 PAIR_FINGERS = 2
 TAIL_FINGERS = 2
 
+# Input pair, A for Xinp and B for Xinn. Turned end for end with A and B
+# exchanged the order is unchanged, so both halves see the same neighbours.
+PAIR_ORDER = "ABBABAAB" * 2
+INPUT_CLEAR = 2.0     # outer input bus to the tail rows' buses
+
 # Tail rows, A for Xtailp, B for Xtailn, P for a bias diode unit. Rows 3
 # and 4 are rows 2 and 1 turned end for end with A and B exchanged.
 TAIL_ROWS = ["ABBAABBAAB", "ABBAPABBAA", "BBAABPBAAB", "BAABBAABBA"]
@@ -94,7 +99,7 @@ def resistor(lay, y):
     cell.square("mcon", 0.0, middle, 0.17)
 
     # straps down to the source and VSS buses
-    buses = {"SRC_P": tap_bottom - 0.5, "SRC_N": tap_bottom - 1.0, "VSS": tap_bottom - 1.5}
+    buses = {"SRC_P": tap_bottom - 0.5, "SRC_N": tap_bottom - 0.5, "VSS": tap_bottom - 1.0}
     strap_x = RES_L / 2 + 1.0
     lay.stub(-strap_x, y, buses["SRC_P"], "SRC_P")
     lay.stub(strap_x, y, buses["SRC_N"], "SRC_N")
@@ -107,17 +112,18 @@ def draw():
     cell = lay.cell
     resistor_top, y_low = resistor(lay, 0.0)
 
-    # input pair, ABBA in units of two fingers, a dummy unit at each end
+    # input pair, common centroid, a dummy unit at each end
     fingers = PAIR_FINGERS
+    assert len(PAIR_ORDER) * fingers == 2 * DEVICES["IN"][4]
     dummy = unit("IN", "VDD", "VDD", "VDD", fingers)
     pair = []
-    for side in "ABBA" * (DEVICES["IN"][4] // fingers // 2):
+    for side in PAIR_ORDER:
         if side == "A":
             pair += unit("IN", "SRC_P", "INP", "TN", fingers)
         else:
             pair += unit("IN", "SRC_N", "INN", "TP", fingers)
     row_pair = Row(lay, [{"units": dummy + pair + dummy}],
-                   ["TN", "TP", "SRC_P", "SRC_N", "VDD"], ["INP", "INN", "VDD"],
+                   ["TN", "SRC_P", "VDD", "SRC_N", "TP"], ["INP", "VDD", "INN"],
                    resistor_top + 0.5, tap=("n", "VDD"))
     row_pair.implants("psdm")
 
@@ -132,8 +138,9 @@ def draw():
                 units += unit("PB", "VDD", "IB", "IB")
             else:
                 units += unit("TL", *nets[letter], fingers=TAIL_FINGERS)
+        gap = 0.3 if len(rows) > 1 else INPUT_CLEAR
         row = Row(lay, [{"units": tail_dummy + units + tail_dummy}],
-                  ["SRC_P", "SRC_N", "IB", "VDD"], ["IB", "VDD"], rows[-1].top + 0.3,
+                  ["IB", "SRC_P", "VDD", "SRC_N"], ["IB", "VDD"], rows[-1].top + gap,
                   tap=("n", "VDD"))
         row.implants("psdm")
         rows.append(row)
@@ -148,36 +155,39 @@ def draw():
     # ------------------------------------------------------------------
     # Trunks and buses
     # ------------------------------------------------------------------
-    # Mirror images on the two sides: the inputs, drains and sources of the
-    # two halves sit at equal distances from the array.
-    left_nets = ["SRC_P", "TN", "INP", "VDD", "VSS"]
-    right_nets = ["SRC_N", "TP", "INN", "IB"]
-    x_low = x0 - 1.0
-    x_high = x1 + 1.0
-    trunk_x = {}
+    # The trunks on the two sides are mirror images, and the shared lines
+    # have one on each side, so every bus of VDD, VSS and IB crosses the
+    # trunks of both halves alike.
+    left_nets = ["SRC_P", "TN", "INP", "IB", "VDD", "VSS"]
+    right_nets = ["SRC_N", "TP", "INN", "IB", "VDD", "VSS"]
+    trunks = []
     for i, net in enumerate(left_nets):
-        trunk_x[net] = x_low - TRUNK / 2 - i * TRUNK_PITCH
+        trunks.append((net, x0 - 1.0 - TRUNK / 2 - i * TRUNK_PITCH))
     for i, net in enumerate(right_nets):
-        trunk_x[net] = x_high + TRUNK / 2 + i * TRUNK_PITCH
+        trunks.append((net, x1 + 1.0 + TRUNK / 2 + i * TRUNK_PITCH))
 
     spans = {}
     for net, y, bus_x0, bus_x1 in lay.buses:
         key = (net, round(y, 3))
         old = spans.get(key, (bus_x0, bus_x1))
         spans[key] = (min(old[0], bus_x0), max(old[1], bus_x1))
-    hits = {net: [] for net in trunk_x}
+    hits = {trunk: [] for trunk in trunks}
     for (net, y), (bus_x0, bus_x1) in spans.items():
-        x = trunk_x[net]
-        cell.rect("met2", min(bus_x0, x) - 0.2, y - 0.16, max(bus_x1, x) + 0.2, y + 0.16)
-        cell.square("via2", x, y, 0.2)
-        hits[net].append(y)
+        ends = [x for trunk_net, x in trunks if trunk_net == net]
+        cell.rect("met2", min([bus_x0] + ends) - 0.2, y - 0.16, max([bus_x1] + ends) + 0.2, y + 0.16)
+        for x in ends:
+            cell.square("via2", x, y, 0.2)
+            hits[(net, x)].append(y)
 
+    # ports, a shared line labelled on its left trunk
     ports = {"VDD", "VSS", "INP", "INN", "TP", "TN", "IB"}
-    for net, x in trunk_x.items():
-        ys = hits[net] + ([y_low] if net in ports else [])
+    labelled = set()
+    for net, x in trunks:
+        ys = hits[(net, x)] + ([y_low] if net in ports else [])
         cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
-        if net in ports:
+        if net in ports and net not in labelled:
             cell.label(net, x, y_low)
+            labelled.add(net)
     return cell.cell
 
 
