@@ -73,11 +73,13 @@ demo: build
 # Block benches and key rows at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 
-# A missed row is a result to record here, so make goes on past it.
+# A missed row is a result to record here, so make goes on past it. The
+# drawn blocks' own benches name devices, which the extraction renumbers, so
+# they run on the schematics.
 crossings: build
-	-signoff sim signoff/crossings/fritone_crossings.toml bias_block gm_block cmp_block rect_block \
+	-signoff sim signoff/crossings/fritone_crossings.toml bias_block cmp_block rect_block \
 		headroom biquad_ac threshold wake_6mv idle_noise --corner $(CROSSINGS) --out build/signoff/crossings
-	-signoff sim signoff/crossings/fritone_crossings.toml biquad_block --schematic \
+	-signoff sim signoff/crossings/fritone_crossings.toml biquad_block gm_block --schematic \
 		--corner $(CROSSINGS) --out build/signoff/crossings_core
 
 # Sequencer benches in Icarus, RTL and gates
