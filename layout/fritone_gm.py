@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 #           kind    W       L     count  fingers
 DEVICES = {
     "IN":  ("pfet", 320.0,  0.5,  2,     16),     # input pair, Xinp and Xinn
-    "TL":  ("pfet",  76.0,  4.0,  2,     38),     # split tails
-    "PB":  ("pfet",   2.0,  4.0,  2,      1),     # IB diode units
+    "TL":  ("pfet",  76.0,  4.0,  2,     19),     # split tails
+    "PB":  ("pfet",   4.0,  4.0,  1,      1),     # IB diode
 }
 
 # degeneration resistor, res_high_po_0p35
@@ -30,18 +30,19 @@ RES_HEAD = 2.08       # poly beyond the body, holds the 2 um contact slot
 RES_PITCH = 0.83      # stripe pitch, poly to poly 0.48
 RES_LAYERS = {"polyres": (66, 13), "rpm": (86, 20)}
 
-# Units per finger group: the pair in units of two fingers, the tails too.
+# Fingers per unit: the pair in units of two, the tails one by one
 PAIR_FINGERS = 2
-TAIL_FINGERS = 2
+TAIL_FINGERS = 1
+
+# Tail rows, A for Xtailp, B for Xtailn, P for the IB diode. The middle row
+# and the pair of outer rows are unchanged when turned end for end with A and
+# B exchanged, so the two tails share a centroid.
+TAIL_ROWS = ["ABBAABBAABBAA", "ABBAABPABBAAB", "BBAABBAABBAAB"]
 
 # Input pair, A for Xinp and B for Xinn. Turned end for end with A and B
 # exchanged the order is unchanged, so both halves see the same neighbours.
 PAIR_ORDER = "ABBABAAB" * 2
 INPUT_CLEAR = 2.0     # outer input bus to the tail rows' buses
-
-# Tail rows, A for Xtailp, B for Xtailn, P for a bias diode unit. Rows 3
-# and 4 are rows 2 and 1 turned end for end with A and B exchanged.
-TAIL_ROWS = ["ABBAABBAAB", "ABBAPABBAA", "BBAABPBAAB", "BAABBAABBA"]
 
 # ----------------------------------------------------------------------
 # Floorplan
@@ -127,7 +128,7 @@ def draw():
                    resistor_top + 0.5, tap=("n", "VDD"))
     row_pair.implants("psdm")
 
-    # tails and the IB diode, interleaved over four rows
+    # tails and the IB diode, interleaved over three rows
     rows = [row_pair]
     nets = {"A": ("VDD", "IB", "SRC_P"), "B": ("VDD", "IB", "SRC_N")}
     for pattern in TAIL_ROWS:

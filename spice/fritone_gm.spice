@@ -7,13 +7,14 @@
 * ----------------------------------------------------------------------
 * Bias input and tails
 * ----------------------------------------------------------------------
-* 50 nA per unit, W/L 0.5, Vdsat 0.1 V
-Xbias1   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=2   l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
-Xbias2   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=2   l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* 100 nA, W/L 1, Vdsat 0.1 V
+Xbias1   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=4   l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* 1.9 uA a side, 38 fingers of the unit width
-Xtailp   src_p  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=38  ad=11.31  as=11.31  pd=13.31  ps=13.31
-Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=38  ad=11.31  as=11.31  pd=13.31  ps=13.31
+* 1.9 uA a side, 19 fingers of the unit width. Each drawn finger is one device
+* of the extraction, so 4 um fingers keep the channel's benches near the
+* schematic's speed.
+Xtailp   src_p  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=19  ad=22.04  as=22.04  pd=163.02  ps=163.02
+Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=19  ad=22.04  as=22.04  pd=163.02  ps=163.02
 
 * ----------------------------------------------------------------------
 * Input pair and degeneration
