@@ -34,9 +34,9 @@ RES_LAYERS = {"polyres": (66, 13), "rpm": (86, 20)}
 PAIR_FINGERS = 2
 TAIL_FINGERS = 1
 
-# Tail rows, A for Xtailp, B for Xtailn, P for the IB diode. The middle row
-# and the pair of outer rows are unchanged when turned end for end with A and
-# B exchanged, so the two tails share a centroid.
+# Tail rows, A for Xtailp, B for Xtailn, P for the IB diode. Turned by 180
+# degrees with A and B exchanged the three rows are unchanged, so the two
+# tails share a centroid.
 TAIL_ROWS = ["ABBAABBAABBAA", "ABBAABPABBAAB", "BBAABBAABBAAB"]
 
 # Input pair, A for Xinp and B for Xinn. Turned end for end with A and B
@@ -67,6 +67,7 @@ def resistor(lay, y):
     half = RES_W / 2
     stripes = [y - RES_PITCH, y, y + RES_PITCH]
     bar = end + 0.4
+    # stripes with their contact heads
     for centre in stripes:
         active = centre == y
         cell.rect("poly", -end, centre - half, end, centre + half)
@@ -83,6 +84,7 @@ def resistor(lay, y):
                 cell.rect("met1", side * (inner - 0.055), centre - 0.125, side * (end - 0.03),
                           centre + 0.125)
 
+    # implant and resistor marker over all three
     cell.rect("psdm", -end - 0.11, stripes[0] - half - 0.11, end + 0.11, stripes[2] + half + 0.11)
     marker(cell, "rpm", -end - 0.2, stripes[0] - half - 0.46, end + 0.2, stripes[2] + half + 0.46)
 
