@@ -21,8 +21,8 @@ Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=19  ad
 * ----------------------------------------------------------------------
 * Regular Vt: an lvt pair would leave little over Vdsat at ff with 1.62 V.
 * INN drives TP so that TP rises with INP - INN.
-Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
-Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
+Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=46.4  as=92.8  pd=324.64  ps=649.28
+Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=46.4  as=92.8  pd=324.64  ps=649.28
 
 * The per-side Gm is gm/(2 + gm R), so the 1.8 kOhm of the shortest resistor
 * is all that 18 uS leaves room for. Magic reads a drawn body of 0.5 um as
