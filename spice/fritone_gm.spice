@@ -7,30 +7,27 @@
 * ----------------------------------------------------------------------
 * Bias input and tails
 * ----------------------------------------------------------------------
-* 50 nA per unit, W/L 0.5, Vdsat 0.1 V
-Xbias1   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=2   l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
-Xbias2   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=2   l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58
+* 100 nA, W/L 1, Vdsat 0.1 V
+Xbias1   IB     IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=4   l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* 1.9 uA a side, 38 fingers of the unit width
-Xtailp   src_p  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=38  ad=11.31  as=11.31  pd=13.31  ps=13.31
-Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=38  ad=11.31  as=11.31  pd=13.31  ps=13.31
+* 1.9 uA a side, 19 fingers of the unit width. Each drawn finger is one device
+* of the extraction, so 4 um fingers keep the channel's benches near the
+* schematic's speed.
+Xtailp   src_p  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=19  ad=22.04  as=22.04  pd=163.02  ps=163.02
+Xtailn   src_n  IB     VDD  VDD  sky130_fd_pr__pfet_01v8  w=76  l=4    nf=19  ad=22.04  as=22.04  pd=163.02  ps=163.02
 
 * ----------------------------------------------------------------------
 * Input pair and degeneration
 * ----------------------------------------------------------------------
 * Regular Vt: an lvt pair would leave little over Vdsat at ff with 1.62 V.
 * INN drives TP so that TP rises with INP - INN.
-Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
-Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=49.3  as=49.3  pd=24.93  ps=24.93
+Xinp     TN     INP    src_p  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=46.4  as=92.8  pd=324.64  ps=649.28
+Xinn     TP     INN    src_n  VDD  sky130_fd_pr__pfet_01v8  w=320  l=0.5  nf=16  ad=46.4  as=92.8  pd=324.64  ps=649.28
 
 * The per-side Gm is gm/(2 + gm R), so the 1.8 kOhm of the shortest resistor
-* is all that 18 uS leaves room for.
-Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.5
-
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-Cw_src_p  src_p  VSS  5f
-Cw_src_n  src_n  VSS  5f
+* is all that 18 uS leaves room for. Magic reads a drawn body of 0.5 um as
+* 0.34 um of resistor between its contact heads, under the 0.35 um width rule,
+* so the body is 0.51 um.
+Xdegen   src_p  src_n  VSS    sky130_fd_pr__res_high_po_0p35  l=0.51
 
 .ends fritone_gm
