@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 
 .PHONY: all build gmid seq seq-update gds model layout-png bench demo crossings logic flow records records-bandpass \
 	records-wake records-wake-corners records-threshold records-linearity records-model records-model-fit records-interferers \
-	records-blockers records-q-samples records-idle-wakes plots test check clean
+	records-blockers records-q-samples records-f0-samples records-idle-wakes plots test check clean
 
 all: build
 
@@ -107,7 +107,7 @@ space := $(empty) $(empty)
 comma := ,
 
 records: records-bandpass records-wake records-wake-corners records-threshold records-linearity \
-	records-q-samples records-idle-wakes
+	records-q-samples records-f0-samples records-idle-wakes
 
 records-bandpass: build
 	-signoff sim $(CONFIG) biquad_ac --corner tt,ss_cold,ff_hot -j 2 --out $(RECORD_RUNS)-bandpass
@@ -154,6 +154,14 @@ records-q-samples: build
 		--comment "make records-q-samples: signoff sim $(CONFIG) biquad_ac --corner tt --samples $(SAMPLES); $(EXTRACTED)" \
 		q_samples $(RECORD_RUNS)-q-samples/spec/biquad_ac --corner tt --samples $(SAMPLES) \
 		--out doc/records/q_samples.csv
+
+# f0 of every mismatch sample at the two corners nearest the window's ends
+records-f0-samples: build
+	-signoff sim $(CONFIG) biquad_ac --corner ss_cold,ff_hot --samples $(SAMPLES) -j 2 --out $(RECORD_RUNS)-f0-samples
+	$(PYTHON) -m fritone.records \
+		--comment "make records-f0-samples: signoff sim $(CONFIG) biquad_ac --corner ss_cold,ff_hot --samples $(SAMPLES); $(EXTRACTED)" \
+		f0_samples $(RECORD_RUNS)-f0-samples/spec/biquad_ac --corners ss_cold ff_hot --samples $(SAMPLES) \
+		--out doc/records/f0_samples.csv
 
 # WAKE with no input in every mismatch sample, from EN to 260 us
 records-idle-wakes: build

@@ -172,6 +172,15 @@ def q_sample_records(folder, corner, samples):
     return rows
 
 
+def f0_sample_records(folder, corners, samples):
+    """f0 and Q of each mismatch sample of a biquad_ac run, corner by corner."""
+    rows = []
+    for corner in corners:
+        for sample, f0, q, result in q_sample_records(folder, corner, samples):
+            rows.append([corner, sample, f0, q, result])
+    return rows
+
+
 def idle_wake_records(folder, pattern, samples, start, stop, vdd):
     """WAKE edges with no input, one row for each mismatch sample.
 
@@ -265,6 +274,12 @@ def main(argv=None):
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--out", required=True)
 
+    command = commands.add_parser("f0_samples")
+    command.add_argument("folder")
+    command.add_argument("--corners", nargs="+", required=True)
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--out", required=True)
+
     command = commands.add_parser("idle_wakes")
     command.add_argument("folder")
     command.add_argument("--pattern", required=True, help="run folder of a sample, with {sample}")
@@ -293,6 +308,10 @@ def main(argv=None):
         elif args.record == "q_samples":
             rows = q_sample_records(args.folder, args.corner, args.samples)
             write_record(args.out, args.comment, ["sample", "f0_khz", "q", "result"], rows)
+            failed = failures(rows)
+        elif args.record == "f0_samples":
+            rows = f0_sample_records(args.folder, args.corners, args.samples)
+            write_record(args.out, args.comment, ["corner", "sample", "f0_khz", "q", "result"], rows)
             failed = failures(rows)
         elif args.record == "idle_wakes":
             rows = idle_wake_records(args.folder, args.pattern, args.samples, args.start, args.stop, args.vdd)

@@ -196,6 +196,17 @@ def test_q_sample_records_of_known_and_missing_samples(tmp_path):
     assert rows[1][-1].startswith("failed") and rows[2][-1].startswith("failed")
 
 
+def test_f0_sample_records_name_each_corner(tmp_path):
+    place(tmp_path, "ss_cold_sample_2", "biquad_known.txt", "biquad.txt")
+    place(tmp_path, "ff_hot_sample_1", "biquad_known.txt", "biquad.txt")
+    place(tmp_path, "ff_hot_sample_2", "record_garbled.csv", "biquad.txt")
+    rows = records.f0_sample_records(tmp_path, ["ss_cold", "ff_hot"], 2)
+    assert [row[:2] for row in rows] == [["ss_cold", "1"], ["ss_cold", "2"], ["ff_hot", "1"], ["ff_hot", "2"]]
+    assert rows[0][-1].startswith("failed") and rows[3][-1].startswith("failed")
+    assert float(rows[1][2]) == pytest.approx(500.0, rel=0.01)
+    assert float(rows[2][3]) == pytest.approx(1.5, rel=0.03)
+
+
 def test_idle_wake_records_count_edges_from_the_start(tmp_path):
     place(tmp_path, "tt_sample_1_amp_0", "wake_none.txt", "wake.txt")
     place(tmp_path, "tt_sample_2_amp_0", "wake_edge.txt", "wake.txt")
