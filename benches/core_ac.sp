@@ -1,6 +1,6 @@
 Fritone biquad core response, driven and loaded as in the channel
 * ----------------------------------------------------------------------
-* core_ac.sp  input through 50 kOhm to the copy difference
+* core_ac.sp  input through 50 kOhm to the copies and their difference
 * ----------------------------------------------------------------------
 .include ../spice/fritone_bias.spice
 .include ../spice/fritone_gm.spice
@@ -33,5 +33,13 @@ let d = i(vbpp) - i(vbpn)
 let d_real = real(d)
 let d_imag = imag(d)
 wrdata biquad.txt d_real d_imag
+
+* each copy alone, about 500 kHz
+ac lin 3 495k 505k
+let bpp_real = real(i(vbpp))
+let bpp_imag = imag(i(vbpp))
+let bpn_real = real(i(vbpn))
+let bpn_imag = imag(i(vbpn))
+wrdata copies.txt bpp_real bpp_imag bpn_real bpn_imag
 .endc
 .end

@@ -132,6 +132,29 @@ def biquad(args):
     figure("peak_gain", result["peak"])
 
 
+BALANCE_TOLERANCE = 1e-3
+
+
+def copy_balance(frequency, positive, negative, at=500e3):
+    """Gain of copy p over that of copy n at one frequency, and their phase off opposition (degrees)."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[index] - at) > BALANCE_TOLERANCE * at:
+        raise MeasureError(f"no point within {BALANCE_TOLERANCE:.1%} of {at / 1e3:g} kHz")
+    if abs(negative[index]) == 0:
+        raise MeasureError("copy n carries no signal")
+    ratio = positive[index] / -negative[index]
+    return abs(ratio), float(np.degrees(np.angle(ratio)))
+
+
+def core(args):
+    biquad(args)
+    frequency, (p_real, p_imag, n_real, n_imag) = read_wrdata(run_file("copies.txt"), 4)
+    ratio, phase = copy_balance(frequency, p_real + 1j * p_imag, n_real + 1j * n_imag, args.frequency)
+    print(f"note: copies {phase:+.2f} degrees off opposition at {args.frequency / 1e3:g} kHz")
+    figure("copy_ratio", ratio)
+
+
 def hd2(args):
     # The copy difference cancels the second harmonic of matched halves, so each
     # band-pass output is judged alone and the worse one is the figure.
@@ -144,7 +167,7 @@ def hd2(args):
 
 
 COMMANDS = {"wake": wake, "reject": reject, "power_up": power_up, "power": power,
-            "startup": startup, "biquad": biquad, "hd2": hd2}
+            "startup": startup, "biquad": biquad, "core": core, "hd2": hd2}
 
 
 def main(argv=None):

@@ -53,6 +53,18 @@ def count(key):
     return DEVICES[key][3]
 
 
+# Split tracks carry one half's net left of the axis and the other's right of it.
+SPLIT = ("N", "M", "BP")
+
+
+def resolve(lay, first, left, right):
+    """Name the halves' nets on the split tracks of the buses drawn since first."""
+    for i in range(first, len(lay.buses)):
+        net, y, x0, x1 = lay.buses[i]
+        if net in SPLIT:
+            lay.buses[i] = (net + (left if x0 + x1 < 0 else right), y, x0, x1)
+
+
 def draw():
     lay = Layout("fritone_biquad")
     cell = lay.cell
@@ -63,43 +75,48 @@ def draw():
         for half in "PNNP":
             m3 += unit("M3", "VSS", f"T{half}", f"T{half}")
     dummy = unit("M3", "VSS", "VSS", "VSS")
-    row_c = Row(lay, [{"units": unit("M1", "TP", "NP", "MP")},
+    first = len(lay.buses)
+    row_c = Row(lay, [{"units": unit("M1", "TP", "N", "M")},
                       {"units": dummy + m3 + dummy, "gap": 1.0},
-                      {"units": unit("M1", "TN", "NN", "MN"), "gap": 1.0}],
-                ["VSS", "TP", "TN", "MP", "MN"], ["NP", "NN", "TP", "TN", "VSS"], 0.0,
+                      {"units": unit("M1", "TN", "N", "M"), "gap": 1.0}],
+                ["VSS", "TP", "TN", "M"], ["N", "TP", "TN", "VSS"], 0.0,
                 tap=("p", "VSS"))
+    resolve(lay, first, "P", "N")
     row_c.implants("nsdm")
 
     # row B: M2 and copies in four isolated p-wells. The upper row is the lower
     # one turned by 180 degrees, so M2 and copy of each half share a centroid.
     # The helper sits at the outer end of one well, a shorted dummy in the other.
-    def well(half, order, helper):
+    def well(half, order, helper, split):
+        def net(name):
+            return name if split else name + half
         well_units = []
         for i, kind in enumerate(order):
             gap = LVT_GAP if i and "X" in order[i - 1:i + 1] else 0.0
             if kind == "A":
-                well_units += unit("M2", f"M{half}", f"N{half}", f"N{half}", gap)
+                well_units += unit("M2", net("M"), net("N"), net("N"), gap)
             elif kind == "B":
-                well_units += unit("M2", f"M{half}", f"N{half}", f"BP{half}", gap)
+                well_units += unit("M2", net("M"), net("N"), net("BP"), gap)
             elif helper:
-                well_units += unit("SU", f"N{half}", f"M{half}", f"M{half}", gap)
+                well_units += unit("SU", net("N"), net("M"), net("M"), gap)
             else:
-                well_units += unit("SU", f"M{half}", f"M{half}", f"M{half}", gap)
+                well_units += unit("SU", net("M"), net("M"), net("M"), gap)
         return well_units
 
     pairs = ("ABBA" * count("M2"))[:count("M2")]
     upper = {"P": "X" + pairs, "N": pairs[::-1] + "X"}
     lower = {"P": upper["P"][::-1], "N": upper["N"][::-1]}
 
-    sd_b = ["NP", "NN", "VDD", "BPP", "BPN", "MP", "MN"]
-    gate_b = ["NP", "NN", "MP", "MN"]
     holes = []
 
-    def well_row(y0, left, right, orders, helper):
-        row = Row(lay, [{"units": well(left, orders[left], helper), "tap": ("p", f"M{left}")},
-                        {"units": well(right, orders[right], helper), "tap": ("p", f"M{right}"),
+    def well_row(y0, left, right, orders, helper, sd_nets, gate_nets, split):
+        first = len(lay.buses)
+        tap_left, tap_right = ("M", "M") if split else (f"M{left}", f"M{right}")
+        row = Row(lay, [{"units": well(left, orders[left], helper, split), "tap": ("p", tap_left)},
+                        {"units": well(right, orders[right], helper, split), "tap": ("p", tap_right),
                          "gap": WELL_GAP}],
-                  sd_b, gate_b, y0)
+                  sd_nets, gate_nets, y0)
+        resolve(lay, first, left, right)
         row.implants("nsdm")
         for group in row.groups:
             x0, x1 = group["span"]
@@ -108,8 +125,13 @@ def draw():
                           x1 + 0.6 + HOLE_MARGIN, top + 0.6))
         return row
 
-    bottom = well_row(row_c.top + 2.0, "N", "P", lower, False)
-    top = well_row(bottom.top + 0.5, "P", "N", upper, True)
+    # The lower row's wells sit on the far side of their halves' trunks, so its
+    # buses run the whole width. Each stack reads the same turned end for end
+    # with the halves swapped, so both halves see the same neighbours.
+    bottom = well_row(row_c.top + 2.0, "N", "P", lower, False,
+                      ["MP", "BPP", "NP", "VDD", "NN", "BPN", "MN"], ["NP", "MN", "MP", "NN"], False)
+    top = well_row(bottom.top + 0.5, "P", "N", upper, True,
+                   ["N", "VDD", "BP", "M"], ["N", "M"], True)
 
     hx0 = min(h[0] for h in holes)
     hy0 = min(h[1] for h in holes)
@@ -150,20 +172,25 @@ def draw():
         feed = share(DEVICES["PF"][4])
         row_units = []
         if feed:
-            row_units += unit("PF", "VDD", "IB", "MP", fingers=feed)
-        row_units += (units("P2", share(count("P2")), "VDD", "IB", "NP")
+            row_units += unit("PF", "VDD", "IB", "M", fingers=feed)
+        row_units += (units("P2", share(count("P2")), "VDD", "IB", "N")
                       + units("PB", share(count("PB")), "VDD", "IB", "IB")
-                      + units("P2", share(count("P2")), "VDD", "IB", "NN"))
+                      + units("P2", share(count("P2")), "VDD", "IB", "N"))
         if feed:
-            row_units += unit("PF", "VDD", "IB", "MN", fingers=feed)
+            row_units += unit("PF", "VDD", "IB", "M", fingers=feed)
         return row_units
 
-    sd_a = ["NP", "NN", "VDD", "IB", "MP", "MN"]
-    nwell_below_y0 = 0.3 + len(sd_a) * PITCH + 0.2 - 0.4
+    # IB stays within these rows. Its diode bus spans the middle only, where
+    # no split track reaches, and the gate bus of the lower row faces the
+    # upper row's VDD track.
+    sd_a1 = ["N", "VDD", "IB", "M"]
+    sd_a2 = ["VDD", "N", "IB", "M"]
+    nwell_below_y0 = 0.3 + len(sd_a1) * PITCH + 0.2 - 0.4
     y_a = max(outer[3] + 0.5, top.top + 0.5, dnw[3] + DNW_SPACE - nwell_below_y0)
-    row_a1 = Row(lay, [{"units": pmos(False)}], sd_a, ["IB"], y_a, tap=("n", "VDD"))
-    row_a2 = Row(lay, [{"units": pmos(True)}], sd_a, ["IB"], row_a1.top + 0.3,
-                 tap=("n", "VDD"))
+    first = len(lay.buses)
+    row_a1 = Row(lay, [{"units": pmos(False)}], sd_a1, ["IB"], y_a, tap=("n", "VDD"))
+    row_a2 = Row(lay, [{"units": pmos(True)}], sd_a2, ["IB"], row_a1.top + 0.3, tap=("n", "VDD"))
+    resolve(lay, first, "P", "N")
     row_a1.implants("psdm")
     implant_top = row_a2.implants("psdm")[3]
     cell.rect("nwell", min(row_a1.x_range[0], row_a2.x_range[0]) - 0.4, row_a1.tap_y[0] - 0.4,
@@ -189,15 +216,13 @@ def draw():
     y_low = -0.5
     y_high = row_a2.top + 0.5
 
-    left_nets = ["MP", "BPP", "TP", "IB", "NP"]
-    right_nets = ["MN", "BPN", "TN", "VDD", "NN"]
+    # Each half's trunks on its own side, in mirrored order, VDD on both
     trunk_x = {}
-    for i, net in enumerate(left_nets):
-        trunk_x[net] = x_low - TRUNK / 2 - i * TRUNK_PITCH
-    for i, net in enumerate(right_nets):
-        trunk_x[net] = x_high + TRUNK / 2 + i * TRUNK_PITCH
-    left_edge = trunk_x[left_nets[-1]] - TRUNK / 2
-    right_edge = trunk_x[right_nets[-1]] + TRUNK / 2
+    for side, edge, half in ((-1, x_low, "P"), (1, x_high, "N")):
+        for i, net in enumerate([f"M{half}", f"BP{half}", f"T{half}", "VDD", f"N{half}"]):
+            trunk_x.setdefault(net, []).append(edge + side * (TRUNK / 2 + i * TRUNK_PITCH))
+    left_edge = min(min(xs) for xs in trunk_x.values()) - TRUNK / 2
+    right_edge = max(max(xs) for xs in trunk_x.values()) + TRUNK / 2
 
     # capacitors: C1 above C2, half p on the left, half n on the right
     (c1w, c1l), (c2w, c2l) = MIMS["C1"], MIMS["C2"]
@@ -217,9 +242,10 @@ def draw():
                 cell.square("via3", via_x, vy, 0.2)
             cell.rect("met4", via_x - 0.2, y0 + 0.3, via_x + 0.2, y1 - 0.3)
             strap_y = (y0 + y1) / 2
-            cell.rect("met4", via_x, strap_y - 0.5, trunk_x[net] - side * 0.3, strap_y + 0.5)
-            cell.square("via3", trunk_x[net], strap_y, 0.2)
-            straps.append((net, strap_y))
+            trunk = trunk_x[net][0]
+            cell.rect("met4", via_x, strap_y - 0.5, trunk - side * 0.3, strap_y + 0.5)
+            cell.square("via3", trunk, strap_y, 0.2)
+            straps.append((net, trunk, strap_y))
 
         # shared bottom plate at VSS, with a strip that takes the VSS buses
         plate_y0 = caps[1][3] - 0.14
@@ -231,29 +257,35 @@ def draw():
                   plate_inner + side * 0.7, max(plate_y1, y_high))
         landings.append(plate_inner + side * 0.35)
 
-    # buses, extended to their trunks and down to the plates for VSS
+    # buses, extended to their trunks, to the plates for VSS and to the axis for IB
     spans = {}
     for net, y, x0, x1 in lay.buses:
         key = (net, round(y, 3))
         old = spans.get(key, (x0, x1))
         spans[key] = (min(old[0], x0), max(old[1], x1))
-    hits = {net: [y for strap_net, y in straps if strap_net == net] for net in trunk_x}
+    hits = {(net, x): [y] for net, x, y in straps}
     for (net, y), (x0, x1) in spans.items():
-        ends = landings if net == "VSS" else [trunk_x[net]]
+        ends = {"VSS": landings, "IB": [0.0]}.get(net) or trunk_x[net]
         x0 = min([x0] + ends) - 0.2
         x1 = max([x1] + ends) + 0.2
         cell.rect("met2", x0, y - 0.16, x1, y + 0.16)
         for x in ends:
             cell.square("via2", x, y, 0.2)
-        if net != "VSS":
-            hits[net].append(y)
+            if net != "VSS":
+                hits.setdefault((net, x), []).append(y)
 
-    ports = {"IB", "BPP", "TP", "BPN", "TN", "VDD"}
-    for net, x in trunk_x.items():
-        ys = hits[net] + ([y_low] if net in ports else [])
+    # trunks, the ports of the bottom edge with them; IB leaves at the top
+    ports = {"BPP", "TP", "BPN", "TN", "VDD"}
+    labelled = set()
+    for (net, x), ys in hits.items():
+        if net == "IB":
+            ys = ys + [y_high]
+        elif net in ports:
+            ys = ys + [y_low]
         cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
-        if net in ports:
-            cell.label(net, x, y_low)
+        if net in ports | {"IB"} and net not in labelled:
+            cell.label(net, x, y_high if net == "IB" else y_low)
+            labelled.add(net)
     cell.label("VSS", landings[0], y_low)
     return cell.cell
 

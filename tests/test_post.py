@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------
 # test_post.py  bench figures from known waveforms
 # ----------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -106,6 +109,51 @@ def test_power_sign_and_scale(run, capsys):
 def test_missing_file_fails(run):
     with pytest.raises(SystemExit):
         post.main(["wake", "--start", "50e-6"])
+
+
+# ----------------------------------------------------------------------
+# Core balance
+# ----------------------------------------------------------------------
+
+KNOWN_BIQUAD = Path(__file__).parent / "cases" / "records" / "biquad_known.txt"
+BALANCE_FREQUENCY = np.array([495e3, 500e3, 505e3])
+
+
+def copies_file(run, positive, negative):
+    shutil.copy(KNOWN_BIQUAD, run / "biquad.txt")
+    columns = [np.full(3, value) for value in (positive.real, positive.imag, negative.real, negative.imag)]
+    write(run, "copies.txt", BALANCE_FREQUENCY, *columns)
+
+
+@pytest.mark.parametrize("gain_p, gain_n, ratio", [(0.9, 1.0, 0.9), (1.0, 0.9, 1 / 0.9)])
+def test_core_copy_ratio_both_orders(run, capsys, gain_p, gain_n, ratio):
+    phase = np.exp(1j * np.radians(40.0))
+    off = np.exp(1j * np.radians(3.0))
+    copies_file(run, 4e-6 * gain_p * phase * off, -4e-6 * gain_n * phase)
+    post.main(["core"])
+    out = capsys.readouterr().out
+    assert "+3.00 degrees off opposition" in out
+    value = float(out.split("copy_ratio = ")[1].split()[0])
+    assert value == pytest.approx(ratio, rel=1e-3)
+
+
+def test_core_copies_in_phase_are_not_balanced():
+    ratio, phase = post.copy_balance(BALANCE_FREQUENCY, np.full(3, 1e-6 + 0j), np.full(3, 1e-6 + 0j))
+    assert ratio == pytest.approx(1.0) and abs(phase) == pytest.approx(180.0)
+
+
+def test_core_needs_a_point_at_500_khz(run):
+    shutil.copy(KNOWN_BIQUAD, run / "biquad.txt")
+    write(run, "copies.txt", BALANCE_FREQUENCY * 1.1, *[np.ones(3)] * 4)
+    with pytest.raises(SystemExit):
+        post.main(["core"])
+
+
+def test_core_garbled_copies_fail(run):
+    shutil.copy(KNOWN_BIQUAD, run / "biquad.txt")
+    (run / "copies.txt").write_text("4.95e5 1e-6 4.95e5 oops\n5e5 1e-6 5e5 2e-6\n")
+    with pytest.raises(SystemExit):
+        post.main(["core"])
 
 
 # ----------------------------------------------------------------------
