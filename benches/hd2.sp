@@ -6,10 +6,10 @@ Fritone second harmonic at the band-pass output
 .include stimulus.spice
 
 VDD     vdd     0  {vdd}
-Xenv    inp inn fritone_envdet amp=10m freq=500k start=5u length=1
-Xdrv    en clk iref vdd 0 fritone_drive ten=1u tclk=1
-Vready  ready_s 0  pwl(0 0 20u 0 20.005u {vdd})
-Rready  ready_s ready 1k
+Ven     en      0  {vdd}
+Vready  ready   0  {vdd}
+Biref   iref    0  i = 500n*(temper+273.15)/300.15
+Xenv    inp inn fritone_envdet amp=10m freq=500k start=1u length=1
 
 Xbias   vdd 0 iref en ib_gm ib_bq ib_rect ib_cmp vtrip valid  fritone_bias
 Xgm     vdd 0 inp inn tp tn ib_gm                        fritone_gm
@@ -21,7 +21,9 @@ Xcmp    vdd 0 vint vtrip cmp ib_cmp                      fritone_cmp
 Vbpp    bpp  bpp_core  0
 Vbpn    bpn  bpn_core  0
 
-.tran 5n 60u 0 5n
+* EN and ready are held high, so the run starts from the channel's operating
+* point and holds only the filter's settling and the ten periods read.
+.tran 10n 30u 0 10n
 .control
 save i(vbpp) i(vbpn)
 run

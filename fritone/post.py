@@ -156,14 +156,15 @@ def core(args):
 
 
 def hd2(args):
-    # The copy difference cancels the second harmonic of matched halves, so each
-    # band-pass output is judged alone and the worse one is the figure.
-    time, copies = read_wrdata(run_file("hd2.txt"), 2)
+    # Each copy's own second harmonic is common to the halves, and d cancels it
+    # only as far as they match, so both figures are printed.
+    time, (positive, negative) = read_wrdata(run_file("hd2.txt"), 2)
     keep = time >= args.settle
-    rejections = [harmonic_rejection(time[keep], copy[keep], args.frequency) for copy in copies]
-    for name, rejection in zip(("bpp", "bpn"), rejections):
+    copies = [harmonic_rejection(time[keep], copy[keep], args.frequency) for copy in (positive, negative)]
+    for name, rejection in zip(("bpp", "bpn"), copies):
         print(f"note: {name} second harmonic {rejection:.1f} dB below the carrier")
-    figure("hd2_rejection_db", min(rejections))
+    figure("hd2_common_db", min(copies))
+    figure("hd2_rejection_db", harmonic_rejection(time[keep], positive[keep] - negative[keep], args.frequency))
 
 
 COMMANDS = {"wake": wake, "reject": reject, "power_up": power_up, "power": power,

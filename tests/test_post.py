@@ -166,11 +166,26 @@ def copy_current(time, rejection_db):
 
 
 @pytest.mark.parametrize("first, second", [(40.0, 30.0), (30.0, 40.0)])
-def test_hd2_takes_the_worse_copy(run, capsys, first, second):
+def test_hd2_common_takes_the_worse_copy(run, capsys, first, second):
     time = np.linspace(0, 60e-6, 60001)
     write(run, "hd2.txt", time, copy_current(time, first), copy_current(time, second))
     post.main(["hd2", "--settle", "40e-6"])
-    assert figures(capsys)["hd2_rejection_db"] == pytest.approx(30.0, abs=0.2)
+    assert figures(capsys)["hd2_common_db"] == pytest.approx(30.0, abs=0.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hd2_of_the_difference(run, capsys, sign):
+    # Opposite fundamentals of 10 nA, second harmonics of 1 nA and 1.02 nA:
+    # d holds 20 nA against 0.02 nA, or 60 dB, whichever copy is larger.
+    time = np.linspace(0, 30e-6, 30001)
+    carrier = 2 * np.pi * 500e3 * time
+    positive = 24e-9 + 10e-9 * np.sin(carrier) + 1e-9 * np.cos(2 * carrier)
+    negative = 24e-9 - 10e-9 * np.sin(carrier) + (1 + sign * 0.02) * 1e-9 * np.cos(2 * carrier)
+    write(run, "hd2.txt", time, positive, negative)
+    post.main(["hd2", "--settle", "10e-6"])
+    out = figures(capsys)
+    assert out["hd2_rejection_db"] == pytest.approx(60.0, abs=0.2)
+    assert out["hd2_common_db"] == pytest.approx(20.0 - 20 * np.log10(1 + max(sign, 0) * 0.02), abs=0.05)
 
 
 def test_hd2_needs_both_copies(run):
