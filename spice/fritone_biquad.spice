@@ -51,8 +51,9 @@ XM2CP2 BPP NP   MP   MP   sky130_fd_pr__nfet_01v8      w=2    l=1  ad=0.58   as=
 * VDD. In operation m is below n and it is off at Vgs = 0.
 XSUP   MP  MP   NP   MP   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* C1 and C2, 1.1 pF each
-XC1P   NP  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
+* C1 1.0 pF, below C2 so that f0 sits at the centre of its window over the
+* corners and mismatch samples. C2 1.1 pF.
+XC1P   NP  VSS  sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
 XC2P   MP  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
 
 * ----------------------------------------------------------------------
@@ -88,8 +89,9 @@ XM2CN2 BPN NN   MN   MN   sky130_fd_pr__nfet_01v8      w=2    l=1  ad=0.58   as=
 * VDD. In operation m is below n and it is off at Vgs = 0.
 XSUN   MN  MN   NN   MN   sky130_fd_pr__nfet_01v8_lvt  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* C1 and C2, 1.1 pF each
-XC1N   NN  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
+* C1 1.0 pF, below C2 so that f0 sits at the centre of its window over the
+* corners and mismatch samples. C2 1.1 pF.
+XC1N   NN  VSS  sky130_fd_pr__cap_mim_m3_1  w=22.5  l=22.5
 XC2N   MN  VSS  sky130_fd_pr__cap_mim_m3_1  w=23.2  l=23.2
 
 .ends fritone_biquad
