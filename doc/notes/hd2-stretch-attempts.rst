@@ -52,3 +52,41 @@ the front end's noise against a signal 18 times smaller, so the
 threshold-sigma and idle-noise rows would fail. The stretch goal is
 therefore out of reach within the power and matching rows, and the best
 figure, 14.1 dB with the extracted core, stays listed.
+
+The row now judges d, the difference of the matched copies, over 40
+fixed-seed mismatch samples at tt. Each copy's own second harmonic is common
+to the halves, and d keeps only the part that differs between them. With
+opposite fundamentals of amplitude A and common second harmonics h, d holds
+2A against the difference of the two h, so its rejection is the copy's figure
+plus 6 dB plus the ratio of h to that difference. At a copy figure near 15 dB
+the halves' second harmonics must agree within about 11% for 40 dB on d.
+
+The hd2 bench starts from the channel's operating point, with EN and ready
+held high, and reads the ten periods from 10 us to 30 us at steps of 10 ns.
+On four samples it gave the same figures within 0.01 dB as a run of 50 us at
+5 ns steps read from 10 us. The run of 40 samples on the mirrored core (signoff
+sim of hd2 at tt with 40 samples, extracted core) gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Median
+     - Most
+   * - hd2_rejection_db, d (dB)
+     - 32.7
+     - 41.9
+     - 65.4
+   * - hd2_common_db, worse copy (dB)
+     - 14.8
+     - 15.3
+     - 16.1
+
+25 of the 40 samples reach 40 dB. The nominal core gives 52.6 dB on d
+(hd2_sweep at tt, amp=10m), so the spread comes from the mismatch of the
+halves, whose second harmonics differ by about a quarter in the worst
+sample. The copy figure cannot rise within the power budget, as shown above.
+Larger M2 and copy units would match better, but their gate-source
+capacitance bridges n and m and lowers Q. The row stays unmet, with 32.7 dB
+as its best least figure.
