@@ -7,7 +7,7 @@ on the left, and those of half n, and VDD with them, on the right. The devices
 extracted identical, but the wiring did not. IB is the gate line of both
 halves' feeds, whose transconductance is some twenty times that of its diode,
 so a signal coupled into IB from one half's n and m returns into the m node of
-both halves. In core_ac (1 mV input, extracted core) half p's copy carried
+both halves. In core_ac (.ac, extracted core) half p's copy carried
 0.861 to 0.870 of half n's current at 500 kHz.
 
 The core is now drawn so that each half's wiring mirrors the other's about
@@ -21,7 +21,7 @@ reaches, and leaves the cell at the top on the axis. Each half's trunks stand
 on its own side in mirrored order, with a VDD trunk on each side.
 
 The extracted coupling of IB and VDD to each half's n and m is given below,
-from build/extracted/fritone_biquad.spice of each drawing.
+from the Magic extraction of each drawing (signoff extract).
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ from build/extracted/fritone_biquad.spice of each drawing.
      - 21.6
      - 23.7
 
-The 4.3 fF that remains between IB and each m lies in the feeds' own gate
-overlap and contacts. The copy ratio at 500 kHz, the figure of the project's
+The 4.3 fF that remains between IB and each m is equal in the two halves and
+lies within the PMOS rows, the only place that IB now reaches. The copy ratio at 500 kHz, the figure of the project's
 balance row, is given below from signoff sim of core_ac at each corner. The
 mirrored drawing carries the smaller C1 of the centred f0 (22.5 um side).
 
