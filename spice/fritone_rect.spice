@@ -220,37 +220,4 @@ XIN      READYB READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 
 XRST     VINT   READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42    $ holds VINT at VSS while READY is low
 XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with the perimeter
 
-* wire loads
-Cw_X1      X1     VSS 14f
-Cw_NREF    NREF   VSS 17f
-Cw_PA      PA     VSS 26f
-Cw_NTH     NTH    VSS 16f
-Cw_GN      GN     VSS 11f
-Cw_GP      GP     VSS 11f
-Cw_NI      NI     VSS 4f
-Cw_Y       Y      VSS 36f
-Cw_SL      SL     VSS 4f
-Cw_ST      ST     VSS 4f
-Cw_SZ      SZ     VSS 6f
-Cw_SR      SR     VSS 4f
-Cw_SC      SC     VSS 4f
-Cw_SG      SG     VSS 4f
-Cw_GM      GM     VSS 3f
-Cw_FN      FN     VSS 7f
-Cw_FP      FP     VSS 7f
-Cw_GX      GX     VSS 8f
-Cw_GB      GB     VSS 9f
-Cw_DN      DN     VSS 4f
-Cw_DP      DP     VSS 4f
-Cw_READYB  READYB VSS 5f
-Cw_RN1     RN1    VSS 3f
-Cw_VBP     VBP    VSS 6f
-Cw_PC      PC     VSS 3f
-Cw_VBN     VBN    VSS 4f
-Cw_DQ      DQ     VSS 4f
-Cw_RQ1     RQ1    VSS 3f
-Cw_BN1     BN1    VSS 3f
-Cw_KN      KN     VSS 5f
-Cw_KP      KP     VSS 5f
-
 .ends fritone_rect
