@@ -64,8 +64,8 @@ DEVICES = {
     "XBPS":  ("nfet",      1.0,   8.0,  2,     1,     1,       "VBP",  "NREF", "VSS"),
     "XNID":  ("nfet",      0.42, 10.0,  1,     1,     1,       "NI",   "NI",   "VSS"),
     "XNIO":  ("nfet",      0.42, 10.0,  1,     1,     1,       "X1",   "NI",   "VSS"),
-    "XA1":   ("nfet_lvt",  0.42, 15.0,  1,     1,     1,       "X1",   "X1",   "VSS"),
-    "XA1O":  ("nfet_lvt",  0.42, 15.0,  5,     1,     1,       "Y",    "X1",   "VSS"),
+    "XA1":   ("nfet_lvt",  0.42,  8.0,  1,     1,     1,       "X1",   "X1",   "VSS"),
+    "XA1O":  ("nfet_lvt",  0.42,  8.0,  5,     1,     1,       "Y",    "X1",   "VSS"),
     "XSA":   ("nfet_lvt",  4.0,   1.0,  1,     2,     1,       "X1",   "SZ",   "ST"),
     "XSB":   ("nfet_lvt",  4.0,   1.0,  1,     2,     1,       "SL",   "SR",   "ST"),
     "XSCD":  ("nfet_lvt", 10.0,   1.0,  1,     1,     2,       "SC",   "SC",   "SR"),
@@ -126,13 +126,13 @@ STACK = [(["XRN"],                                                        "GM", 
          (["XKN", "XFN", "XFN", "XFN", "XFN", "XFN", "XKN"],              "Y",   "Y")]
 SERVO = [(["XKPO", "XSCL", "XSGN", "XSR"],                                None,  "VSS"),
          (["XSCD", "XKPD"],                                               None,  "VSS"),
-         (["-XNID", "XNID", "XNIO", "-XNID"],                             None,  "VSS"),
          (["-XSA", "XSA", "XSB", "XSB", "XSA", "-XSA"],                   None,  "VSS")]
-AMPLIFIER = [(["-XA1O", "XA1O", "XA1O", "XA1", "XA1O", "XA1O", "XA1O", "-XA1O"], None, "VSS")]
+AMPLIFIER = [(["-XA1O", "XA1O", "XA1O", "XA1O", "XA1", "XA1O", "XA1O", "-XA1O"], None, "VSS"),
+             (["-XNID", "XNID", "XNIO", "-XNID"],                         None,  "VSS")]
 FOLLOWERS = [(["XRP"],                                                    "GM",  "GM"),
              (["XKP", "XFP", "XFP", "XFP", "XFP", "XFP", "XKP"],          "Y",   "Y")]
-PINS = [(["-XCN", "XCN", "-XCN"],                                         "BPN", "BPN"),
-        (["-XCP", "XCP", "-XCP"],                                         "BPP", "BPP")]
+PINS = [(["XCP"],                                                         "BPP", "BPP"),
+        (["XCN"],                                                         "BPN", "BPN")]
 SMALL = [(["XKNO", "XKND", "XIP", "XBP", "XWX", "XSGP", "XGC", "XSLD", "XSLO"], None, "VDD")]
 MIRRORS = [(["-XMND", "XMND", "XMNO", "XMNO", "XMND", "-XMND"],           None,  "VDD"),
            (["XMNC", "XMQC"],                                             None,  "VDD"),
@@ -156,9 +156,9 @@ def chunks(names, number):
 
 
 IB_UNITS = round_robin(["XPB", "XPTH", "XPRF", "XPG", "XPX", "XPSR", "XPBN"])
-CANCEL = round_robin(["XCAN", "XPAD", "XPSP", "XPSN", "XPA"])
-FEEDS = [["-XPI"] + CANCEL[:2] + ["XPI", "XPI", "XPI", "-XPI"]] \
-    + [["-XPI"] + names + ["-XPI"] for names in chunks(CANCEL[2:], 4)]
+CANCEL = ["XCAN", "XCAN", "XPAD", "XCAN", "XCAN"] + ["XCAN", "XCAN", "XPA", "XCAN"] + ["XCAN"] * 8
+FEEDS = [["-XPI", "XPI", "XPI", "XPI", "XPSN", "XPSP", "-XPI"]] \
+    + [["-XPI"] + names + ["-XPI"] for names in chunks(CANCEL, 4)]
 
 
 def pmos(names):
@@ -168,8 +168,8 @@ def pmos(names):
 # (kind, well, units); the special rows carry their own wells
 FLOOR = [("n", "sub", THRESHOLD), ("n", "sub", THRESHOLD), ("n", "sub", REFERENCE),
          ("n", "sub", CONVEYOR), ("n", "dnw", STACK), ("p", "own", FOLLOWERS),
-         ("n", "sub", SERVO), ("n", "sub", AMPLIFIER), ("p", "own", PINS), ("p", "vdd", SMALL),
-         ("p", "vdd", pmos(FEEDS[0])), ("p", "vdd", MIRRORS)] \
+         ("n", "sub", SERVO), ("n", "sub", AMPLIFIER), ("p", "own", PINS),
+         ("p", "vdd", pmos(FEEDS[0])), ("p", "vdd", SMALL), ("p", "vdd", MIRRORS)] \
     + [("p", "vdd", pmos(names)) for names in FEEDS[1:]] \
     + [("p", "vdd", pmos(["-XPB"] + names + ["-XPB"])) for names in chunks(IB_UNITS, 3)]
 
