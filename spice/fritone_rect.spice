@@ -69,12 +69,14 @@ XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=10   
 
 * The gate capacitance of the six units on X1 against the input diode's gm sets the
 * band limit. Its gm follows the PTAT bias, so the corner holds over temperature.
-XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, gm/ID near 6 for a 1.5% ratio
-XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
-XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42
+* The drawn wiring of X1 and of the pins slows the corner by about a third, so the
+* units are 8 um long rather than 15.
+XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, short for the band limit with the drawn wiring
+XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
+XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ cancels the 1.5 uA output bias, five times XPI
 XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
