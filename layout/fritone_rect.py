@@ -124,20 +124,22 @@ CONVEYOR = [(["-XMPD", "XMPD", "XMPO", "XMPO", "XMPD", "-XMPD", "XBN1"],  None, 
             (["XRST", "XIN", "XGS", "XMPC", "XBN2", "XWP", "XWN", "XCA"], None,  "VSS")]
 STACK = [(["XRN"],                                                        "GM",  "GM"),
          (["XKN", "XFN", "XFN", "XFN", "XFN", "XFN", "XKN"],              "Y",   "Y")]
+FOLLOWERS = [(["XPA", "XWX", "XGC", "XKNO", "XKND"],                      "VDD", "VDD"),
+             (["XRP"],                                                    "GM",  "GM"),
+             (["XKP", "XFP", "XFP", "XFP", "XFP", "XFP", "XKP"],          "Y",   "Y")]
 SERVO = [(["XKPO", "XSCL", "XSGN", "XSR"],                                None,  "VSS"),
          (["XSCD", "XKPD"],                                               None,  "VSS"),
          (["-XSA", "XSA", "XSB", "XSB", "XSA", "-XSA"],                   None,  "VSS")]
 AMPLIFIER = [(["-XA1O", "XA1O", "XA1O", "XA1O", "XA1", "XA1O", "XA1O", "-XA1O"], None, "VSS"),
              (["-XNID", "XNID", "XNIO", "-XNID"],                         None,  "VSS")]
-FOLLOWERS = [(["XRP"],                                                    "GM",  "GM"),
-             (["XKP", "XFP", "XFP", "XFP", "XFP", "XFP", "XKP"],          "Y",   "Y")]
-PINS = [(["XCP"],                                                         "BPP", "BPP"),
-        (["XCN"],                                                         "BPN", "BPN")]
-SMALL = [(["XKNO", "XKND", "XIP", "XBP", "XWX", "XSGP", "XGC", "XSLD", "XSLO"], None, "VDD")]
+PINS = [(["XPSP"],                                                        "VDD", "VDD"),
+        (["-XCP", "XCP", "-XCP"],                                         "BPP", "BPP"),
+        (["-XCN", "XCN", "-XCN"],                                         "BPN", "BPN"),
+        (["XPSN"],                                                        "VDD", "VDD")]
+SMALL = [(["XIP", "XBP", "XSGP"],                                         None,  "VDD")]
 MIRRORS = [(["-XMND", "XMND", "XMNO", "XMNO", "XMND", "-XMND"],           None,  "VDD"),
            (["XMNC", "XMQC"],                                             None,  "VDD"),
            (["-XMQD", "XMQD", "XMQO", "XMQO", "XMQD", "-XMQD"],           None,  "VDD")]
-
 
 def round_robin(families):
     """Units of several families, one of each in turn."""
@@ -156,10 +158,9 @@ def chunks(names, number):
 
 
 IB_UNITS = round_robin(["XPB", "XPTH", "XPRF", "XPG", "XPX", "XPSR", "XPBN"])
-CANCEL = ["XCAN", "XCAN", "XPAD", "XCAN", "XCAN"] + ["XCAN", "XCAN", "XPA", "XCAN"] + ["XCAN"] * 8
-FEEDS = [["-XPI", "XPI", "XPI", "XPI", "XPSN", "XPSP", "-XPI"]] \
-    + [["-XPI"] + names + ["-XPI"] for names in chunks(CANCEL, 4)]
-
+CANCEL = ["XCAN", "XCAN", "XPAD", "XCAN"] + ["XCAN"] * 12
+FEEDS = [[(["-XPI", "XPI", "XPI", "XPI", "-XPI"], None, "VDD"), (["XSLD", "XSLO"], None, "VDD")]] \
+    + [[(["-XPI"] + names + ["-XPI"], None, "VDD")] for names in chunks(CANCEL, 4)]
 
 def pmos(names):
     return [(names, None, "VDD")]
@@ -167,10 +168,10 @@ def pmos(names):
 
 # (kind, well, units); the special rows carry their own wells
 FLOOR = [("n", "sub", THRESHOLD), ("n", "sub", THRESHOLD), ("n", "sub", REFERENCE),
-         ("n", "sub", CONVEYOR), ("n", "dnw", STACK), ("p", "own", FOLLOWERS),
-         ("n", "sub", SERVO), ("n", "sub", AMPLIFIER), ("p", "own", PINS),
-         ("p", "vdd", pmos(FEEDS[0])), ("p", "vdd", SMALL), ("p", "vdd", MIRRORS)] \
-    + [("p", "vdd", pmos(names)) for names in FEEDS[1:]] \
+         ("p", "vdd", MIRRORS), ("n", "sub", CONVEYOR), ("n", "dnw", STACK),
+         ("p", "own", FOLLOWERS), ("n", "sub", SERVO), ("n", "sub", AMPLIFIER),
+         ("p", "own", PINS)] \
+    + [("p", "vdd", spec) for spec in FEEDS] + [("p", "vdd", SMALL)] \
     + [("p", "vdd", pmos(["-XPB"] + names + ["-XPB"])) for names in chunks(IB_UNITS, 3)]
 
 
@@ -323,6 +324,7 @@ def draw():
     # ------------------------------------------------------------------
     rows = []
     wells = []
+    nwells = []
     y = 0.0
     for polarity, well, spec in FLOOR:
         implant = "nsdm" if polarity == "n" else "psdm"
@@ -342,6 +344,7 @@ def draw():
             for group in row.groups:
                 x0, x1 = group["span"]
                 cell.rect("nwell", x0 - 1.0, row.tap_y[0] - 0.4, x1 + 1.0, implant_top + 0.6)
+            nwells.append((row.tap_y[0] - 0.4, implant_top + 0.6))
             top = row.top
         else:
             tap = ("p", "VSS") if polarity == "n" else ("n", "VDD")
@@ -350,13 +353,14 @@ def draw():
             if polarity == "p":
                 cell.rect("nwell", row.x_range[0] - 0.4, row.tap_y[0] - 0.4,
                           row.x_range[1] + 0.4, implant_top + 0.6)
+                nwells.append((row.tap_y[0] - 0.4, implant_top + 0.6))
             top = row.top
-        if polarity == "p":
-            for dnw in wells:
-                assert row.tap_y[0] - 0.4 - dnw[3] >= DNW_SPACE, "n-well too near the deep n-well"
         rows.append(row)
         y = top + 0.5
     take.check()
+    for low, high in nwells:
+        for dnw in wells:
+            assert low - dnw[3] >= DNW_SPACE or dnw[1] - high >= DNW_SPACE, "n-well near deep n-well"
 
     # Every row owns the band from its lowest bus to its highest, and no two
     # bands may meet, because a bus of one row would short a bus of another.
@@ -390,7 +394,8 @@ def draw():
 
     # C_int and the servo capacitor on one VSS plate, level with the servo
     inner = left_edge - CAP_CLEAR
-    middle = (rows[4].y0 + rows[5].top) / 2
+    placed = [spec for _, _, spec in FLOOR]
+    middle = (rows[placed.index(CONVEYOR)].y0 + rows[placed.index(SERVO)].top) / 2
     caps = []
     top_y = middle + (sum(MIMS[name][2] for name in MIMS) + 0.84) / 2
     for name in ("XCINT", "XCS"):
@@ -441,7 +446,7 @@ def draw():
     for net, x in trunk_x.items():
         if net not in trunked:
             continue
-        ys = hits[net] + ([y_low] if net in PORTS else [])
+        ys = hits[net] + ([y_low] if net in PORTS and net not in QUIET else [])
         cell.rect("met3", x - TRUNK / 2, min(ys) - 0.3, x + TRUNK / 2, max(ys) + 0.3)
         cell.label(net, x, min(ys))
     cell.label("VSS", landing, y_low)
