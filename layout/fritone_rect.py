@@ -98,9 +98,10 @@ MIMS = {
 PORTS = ["VDD", "VSS", "BPP", "BPN", "READY", "RO", "ITH", "VINT", "IB"]
 PROBES = ["X1", "Y", "GP", "SZ"]
 
-# Spare tracks beside the buses of the amplifier's input and the conveyor's
-# nodes, whose capacitance sets the band limit and the loops' phase.
-QUIET = ["X1", "NI", "BPP", "BPN", "Y", "GN", "GP"]
+# Spare tracks beside the buses of the amplifier's input, the conveyor's
+# nodes and the servo's sense nodes, whose capacitance sets the band limit
+# and the loops' phase.
+QUIET = ["X1", "NI", "BPP", "BPN", "Y", "GN", "GP", "KN", "KP"]
 
 # Trunks from the devices outwards. The rows end on the right, so the signal
 # nets are trunked there, and the capacitors sit on the left, away from X1.
@@ -121,15 +122,16 @@ THRESHOLD = [(["-XTD", "XTD", "XTD", "XTO", "XTD", "XTD", "-XTD"],       None,  
 REFERENCE = [(["-XREF", "XREF", "XNA", "XBPS", "XREF", "XNA", "XST", "XNA", "XREF", "XBPS",
                "XNA", "XREF", "-XREF"],                                   None,  "VSS")]
 CONVEYOR = [(["-XMPD", "XMPD", "XMPO", "XMPO", "XMPD", "-XMPD", "XBN1"],  None,  "VSS"),
-            (["XRST", "XIN", "XGS", "XMPC", "XBN2", "XWP", "XWN", "XCA"], None,  "VSS")]
+            (["XRST", "XIN", "XGS", "XMPC", "XBN2", "XWP", "XWN", "XCA"], None,  "VSS"),
+            (["XKPD", "XKPO"],                                            None,  "VSS")]
 STACK = [(["XRN"],                                                        "GM",  "GM"),
-         (["XKN", "XFN", "XFN", "XFN", "XFN", "XFN", "XKN"],              "Y",   "Y")]
-FOLLOWERS = [(["XPA", "XWX", "XGC", "XKNO", "XKND"],                      "VDD", "VDD"),
+         (["XFN", "XFN", "XFN", "XFN", "XFN", "XKN", "XKN"],              "Y",   "Y")]
+FOLLOWERS = [(["XPA", "XWX", "XGC"],                                      "VDD", "VDD"),
              (["XRP"],                                                    "GM",  "GM"),
-             (["XKP", "XFP", "XFP", "XFP", "XFP", "XFP", "XKP"],          "Y",   "Y")]
-SERVO = [(["XKPO", "XSCL", "XSGN", "XSR"],                                None,  "VSS"),
-         (["XSCD", "XKPD"],                                               None,  "VSS"),
-         (["-XSA", "XSA", "XSB", "XSB", "XSA", "-XSA"],                   None,  "VSS")]
+             (["XKP", "XFP", "XFP", "XFP", "XFP", "XFP", "XKP"],          "Y",   "Y"),
+             (["XKNO", "XKND"],                                           "VDD", "VDD")]
+SERVO = [(["XSCL", "XSGN", "XSR"],                                       None,  "VSS"),
+         (["XSCD", "-XSA", "XSA", "XSB", "XSB", "XSA", "-XSA"],           None,  "VSS")]
 AMPLIFIER = [(["-XA1O", "XA1O", "XA1O", "XA1O", "XA1", "XA1O", "XA1O", "-XA1O"], None, "VSS"),
              (["-XNID", "XNID", "XNIO", "-XNID"],                         None,  "VSS")]
 PINS = [(["XPSP"],                                                        "VDD", "VDD"),
