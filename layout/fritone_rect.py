@@ -101,7 +101,7 @@ PROBES = ["X1", "Y", "GP", "SZ"]
 # Spare tracks beside the buses of the amplifier's input, the conveyor's
 # nodes and the servo's sense nodes, whose capacitance sets the band limit
 # and the loops' phase.
-QUIET = ["X1", "NI", "BPP", "BPN", "Y", "GN", "GP", "KN", "KP"]
+QUIET = ["X1", "NI", "BPP", "BPN", "Y", "GN", "GP", "KN", "KP", "SZ"]
 
 # Trunks from the devices outwards. The rows end on the right, so the signal
 # nets are trunked there, and the capacitors sit on the left, away from X1.
