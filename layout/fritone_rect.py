@@ -7,8 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-from devices import (CAP_CLEAR, DNW_MARGIN, DNW_SPACE, END, HOLE_MARGIN, LVT_GAP, PITCH, SHARED, TAP,
-                     TRUNK, TRUNK_PITCH, UNIT_GAP, WELL_GAP, Layout, Row, snap, spread)
+from devices import (CAP_CLEAR, DNW_MARGIN, DNW_SPACE, END, HOLE_MARGIN, LVT_GAP, PITCH, SHARED,
+                     TAP, TRUNK, TRUNK_PITCH, UNIT_GAP, WELL_GAP, Layout, Row, snap, spread)
 
 ROOT = Path(__file__).resolve().parent.parent
 HVTP = (78, 44)
@@ -143,6 +143,7 @@ MIRRORS = [(["-XMND", "XMND", "XMNO", "XMNO", "XMND", "-XMND"],           None, 
            (["XMNC", "XMQC"],                                             None,  "VDD"),
            (["-XMQD", "XMQD", "XMQO", "XMQO", "XMQD", "-XMQD"],           None,  "VDD")]
 
+
 def round_robin(families):
     """Units of several families, one of each in turn."""
     queue = [[key] * DEVICES[key][3] for key in families]
@@ -164,11 +165,12 @@ CANCEL = ["XCAN", "XCAN", "XPAD", "XCAN"] + ["XCAN"] * 12
 FEEDS = [[(["-XPI", "XPI", "XPI", "XPI", "-XPI"], None, "VDD"), (["XSLD", "XSLO"], None, "VDD")]] \
     + [[(["-XPI"] + names + ["-XPI"], None, "VDD")] for names in chunks(CANCEL, 4)]
 
+
 def pmos(names):
     return [(names, None, "VDD")]
 
 
-# (kind, well, units); the special rows carry their own wells
+# polarity, well and units of every row
 FLOOR = [("n", "sub", THRESHOLD), ("n", "sub", THRESHOLD), ("n", "sub", REFERENCE),
          ("p", "vdd", MIRRORS), ("n", "sub", CONVEYOR), ("n", "dnw", STACK),
          ("p", "own", FOLLOWERS), ("n", "sub", SERVO), ("n", "sub", AMPLIFIER),
