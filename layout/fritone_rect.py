@@ -364,7 +364,8 @@ def draw():
     take.check()
     for low, high in nwells:
         for dnw in wells:
-            assert low - dnw[3] >= DNW_SPACE or dnw[1] - high >= DNW_SPACE, "n-well near deep n-well"
+            clear = low - dnw[3] >= DNW_SPACE or dnw[1] - high >= DNW_SPACE
+            assert clear, "n-well too near the deep n-well"
 
     # Every row owns the band from its lowest bus to its highest, and no two
     # bands may meet, because a bus of one row would short a bus of another.
