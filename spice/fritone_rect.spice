@@ -100,7 +100,7 @@ XSA      X1     SZ     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1    
 XSB      SL     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
 XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 58 nA at tt, range 4 sigma of the offset at X1
+XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 58 nA at tt, over 5 sigma of the 8.8 nA offset at X1
 XPSR1    SC     IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XSR      SR     SR     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=20    ad=0.145  as=0.145  pd=1.58   ps=1.58    $ quiet servo level, kept off the cancel gate line
 
@@ -114,7 +114,7 @@ XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1    
 XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
 
-XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=15  l=15   $ 0.46 pF, three times the old 0.15 pF against 2.4 times the tail, for phase margin at ss_cold
+XCS      SZ     VSS    sky130_fd_pr__cap_mim_m3_1 w=15  l=15   $ 0.46 pF, holds the crossover near 18 kHz against the wide tail
 
 * ======================================================================
 * Conveyor
