@@ -91,3 +91,58 @@ A tail of twice the unit's width carries 2.36 times the 24.5 nA of the w=1
 unit, because of the narrow unit's higher threshold. The pair's gm rose by
 that factor, so the 0.30 pF capacitor left the loop 18% faster than before
 and took the fast servo to 36 degrees.
+
+Results
+-------
+
+The tail and the servo capacitor change no draw, so the 40 samples are the
+ones that failed before. The figures below come from signoff sim, one bench
+at a time (extracted Gm and core, schematic elsewhere).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner and run
+     - Value
+   * - Idle over I_th, 40 samples (row idle_rect)
+     - tt
+     - 0.083 to 0.162, worst in sample 36 (settled 4.10 nA)
+   * - Servo output, 40 samples
+     - tt
+     - -15.97 to +23.31 nA, sigma 8.95 nA, range 53.8 to 60.8 nA
+   * - Least servo margin, 40 samples
+     - tt
+     - 30.9 nA to the high end (sample 7), 38.6 nA to the low end (sample 40)
+   * - Samples 7 and 40
+     - tt
+     - 0.115 and 0.111 of I_th, first step 0.03 and 2.53 nA
+   * - Threshold, 40 samples (rows threshold_window_samples, threshold_sigma)
+     - tt
+     - 2.709 to 3.676 mV, sigma over mean 0.0623
+   * - Threshold, nominal devices (row threshold_window)
+     - tt, ss_cold, ff_hot
+     - 3.003, 3.198, 3.116 mV
+   * - Servo output and margins, nominal devices
+     - tt, ss_cold, ff_hot
+     - 3.37, 2.98, 4.23 nA, least margin 54.4, 52.5, 58.9 nA
+   * - Least phase margin (row stability)
+     - tt, ss_cold
+     - 61.4, 52.1 degrees
+   * - idle_noise over I_th, an estimate
+     - tt, ss_cold, ff_hot
+     - 0.061, 0.012, 0.166
+   * - Least headroom (row headroom)
+     - ss_cold
+     - 160.9 mV
+   * - wake_6mv latency
+     - tt
+     - 19.2 us
+   * - power_up enable to valid, spurious flags
+     - ss_cold
+     - 82.98 us, none
+
+The worst idle current is now the class-AB rest current of sample 36, not
+the servo. The startup, noise_wakes and rejection benches were not run on
+this design, and the threshold sigma still misses the stretch goal of 0.06.
+The gain mirror remains the largest share of the offset.
