@@ -60,7 +60,7 @@ DEVICES = {
     "XKN":   ("nfet",      1.0,   1.7,  2,     1,     1,       "KN",   "GN",   "Y"),
     "XREF":  ("nfet",      1.0,   8.0,  4,     1,     1,       "NREF", "NREF", "VSS"),
     "XNA":   ("nfet",      1.0,   8.0,  4,     1,     1,       "PA",   "NREF", "VSS"),
-    "XST":   ("nfet",      1.0,   8.0,  1,     1,     1,       "ST",   "NREF", "VSS"),
+    "XST":   ("nfet",      2.0,   8.0,  1,     1,     1,       "ST",   "NREF", "VSS"),
     "XBPS":  ("nfet",      1.0,   8.0,  2,     1,     1,       "VBP",  "NREF", "VSS"),
     "XNID":  ("nfet",      0.42, 10.0,  1,     1,     1,       "NI",   "NI",   "VSS"),
     "XNIO":  ("nfet",      0.42, 10.0,  1,     1,     1,       "X1",   "NI",   "VSS"),
@@ -92,7 +92,7 @@ DEVICES = {
 #            net     w      l
 MIMS = {
     "XCINT": ("VINT", 19.8,  19.8),
-    "XCS":   ("SZ",    8.5,   8.5),
+    "XCS":   ("SZ",   15.0,  15.0),
 }
 
 PORTS = ["VDD", "VSS", "BPP", "BPN", "READY", "RO", "ITH", "VINT", "IB"]
