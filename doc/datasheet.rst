@@ -309,17 +309,54 @@ with a 5% derate.
 12 Layout
 =========
 
-Only the biquad core, fritone_biquad with its PMOS mirrors and its four MIM
-capacitors, is drawn. The M2 and M3 pairs are common-centroid, M2 and its
-copies of each half share two diagonally placed isolated p-wells with the
-copy units interleaved with the M2 units, and the ports are labelled on
-metal. The cell measures 130.1 um by 60.2 um (7838 um2). It passes the kit's
-KLayout and Magic DRC and matches its schematic in netgen, and its extraction
-gives f0 and Q within the specification at every corner.
+Two blocks are drawn, each by its own gdstk script in ``layout/`` that
+places its devices for the matching the block needs and wires them with
+straight straps. The scripts share only the device and row drawing of
+``layout/devices.py``. Each block has a configuration of kind analog that
+runs the kit's KLayout deck and Magic's full rules, extracts the layout in
+Magic, matches it in netgen and simulates the extraction at every corner
+against one row on that block alone. The table below gives their size and
+the figures of the last full run.
+
+.. table:: Drawn blocks
+
+   ==============  =============  ==========  ==================================  =====================
+   Cell            Size (um)      Area (um2)  Row on the block alone              Least to greatest
+   ==============  =============  ==========  ==================================  =====================
+   fritone_biquad  130.1 x 57.0   7413        core_f0 (kHz), 400 to 625           436.3 to 570.6
+   fritone_biquad                             core_q, 1.1 to 2.0                  1.266 to 1.329
+   fritone_biquad                             copy_balance, 0.98 to 1.02          0.991 to 0.994
+   fritone_gm      86.9 x 62.9    5470        gm_side (uS), 16.2 to 20.5          16.48 to 20.13
+   ==============  =============  ==========  ==================================  =====================
+
+The core's halves are mirror images about its vertical axis. M2 and its copy
+units of each half share two diagonally placed isolated p-wells, M3 is a
+common-centroid row with dummies, and IB, the gate line of both halves'
+feeds, leaves the cell on the axis, so that its coupling into the two halves'
+n and m nodes is equal. The ratio of the two copies' gains at 500 kHz is a
+row of the core's configuration. Half p's C1 and C2 lie to the left and half
+n's to the right.
 
 .. figure:: fritone_biquad_layout.png
 
-   Layout of the biquad core, drawn by its gdstk script (``make layout-png``).
+   Layout of the biquad core (``make layout-png``).
+
+The transconductor's input pair is one common-centroid row (units in the
+order ABBABAAB twice, a dummy at each end), the tails and the IB diode are
+interleaved in three rows with end dummies, and the degeneration resistor
+lies between two dummy stripes. The INP and INN wires are mirror images, and
+their extracted capacitances to the pair's sources are 12.47 and 12.36 fF.
+
+.. figure:: fritone_gm_layout.png
+
+   Layout of the transconductor.
+
+The rectifier path is not drawn yet. A drawing with the matching it needs
+passed its own DRC, LVS and band-limit row, but its gain mirror had to be
+shortened for the band limit with the drawn wiring, which widened the offset
+at X1 past what the servo settles after READY, and on its extraction the
+class-AB stack could not follow the conveyor at 500 kHz (Section 13). The
+channel simulates the rectifier's schematic with estimated wire loads.
 
 13 Rows not met
 ===============

@@ -271,11 +271,14 @@ the cases below.
      - With k near 1 the offset of d has a sigma of 4 to 5 nA, so a servo
        range of plus or minus 10 nA rails in some samples.
      - high
-     - Servo range of plus or minus 25 nA from one 25 nA PTAT unit.
+     - Servo range of plus or minus 25 nA from one 25 nA PTAT unit, later
+       widened to about 58 nA by a tail of twice the width, since the
+       offset at X1 measured 8.8 nA of sigma with the gain and
+       copy-difference mirrors counted.
      - ``threshold`` prints each sample's servo output and its margin to
-       both ends: outputs from -13.8 to +20.0 nA over 40 samples at tt,
-       least margin 4.7 nA (earlier run). ``idle_rect`` at most 0.141 of
-       I_th.
+       both ends. ``idle_rect`` 0.083 to 0.235 of I_th over 40 samples at
+       tt (signoff sim of threshold with 40 samples, Gm and core
+       extracted).
    * - R19
      - With EN high through a supply ramp the flip-flops are never reset,
        so ready can rise on the first clock edge before the comparator is
@@ -299,3 +302,125 @@ the cases below.
      - ``threshold_window`` 2.98, 3.15 and 3.11 mV at tt, ss_cold and
        ff_hot. ``wake_5mv`` 24.8 us at tt, ``enable_to_valid`` at most
        82.6 us.
+
+5 Findings on the built specification
+=====================================
+
+The built channel was run again from a clean clone, its netlists and the
+drawn core read, and cases that its benches did not contain run at three
+corners. Each finding below has its fix and its covering run. Results are
+from the full ``make check`` run named in the README unless the entry names
+a make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and result
+   * - F5
+     - hd2 was taken at one copy (14.1 dB), whose common second harmonic
+       reaches 40 dB only with some 18 times the copy DC, while the
+       band-pass output is the difference d of the copies.
+     - medium
+     - The row is judged at d over 40 samples at tt, each copy's own
+       figure printed beside it as the common term.
+     - ``hd2`` with 40 samples: d 34.3 to 60.8 dB, 29 of 40 samples at 40 dB or more (make check with the drawn rectifier, which does not move the core's draws). Each copy's own figure is
+       near 15 dB. The stretch row is unmet and stands in the pending
+       list.
+   * - F6
+     - Only the core was drawn, so the rectifier's band limit, its servo
+       and threshold mirrors and the Gm pair's symmetry rested on
+       estimated wire loads.
+     - high
+     - fritone_gm and fritone_rect are drawn by their own scripts, each
+       with a configuration of kind analog and one row on the block alone.
+       The channel simulates the extracted Gm and core. The rectifier's
+       class-AB stack is too slow on its extraction (GM carries 85 fF of
+       p-well junction, pulled up by 10 nA), so the rectifier stays a
+       schematic until it is mended.
+     - ``signoff/fritone_gm.toml`` SIGNOFF PASS, gm_side 16.48 to 20.13 uS.
+       A drawn rectifier passed its own configuration (band limit 1.09 to
+       1.27 MHz, a planted layout fault caught by LVS) only with a shorter
+       gain mirror, which missed idle_rect in 2 of 40 samples, and its
+       extraction gave a threshold of 4.42 mV at tt (design notes on the
+       rectifier's stack and servo margin). Not kept, open in the pending
+       list.
+   * - F7
+     - f0 kept 6.5% of margin at ss_cold and 12% at ff_hot, and its spread
+       over mismatch at the slow corner had not been run.
+     - medium
+     - C1 is 1.0 pF (22.5 um side) and C2 stays 1.1 pF, which centres the
+       nominal f0 of ss_cold and ff_hot on the window's geometric centre.
+     - ``make records-f0-samples``: least margin over the 40 samples at
+       ss_cold and ff_hot 1.7% before (406.8 kHz at ss_cold) and 4.6%
+       after (596.1 kHz at ff_hot). ``f0`` 436.4, 498.2 and 570.2 kHz, crossings 446.0 and 561.7 kHz.
+   * - F9
+     - The drawn core's halves differed: half p's copy carried 0.861 to
+       0.870 of half n's at 500 kHz, because IB and VDD coupled unequally
+       into the two halves' n and m.
+     - high
+     - The halves are drawn as mirror images about the axis, IB leaves on
+       the axis and each half has its own VDD trunk.
+     - ``copy_balance`` in ``signoff/fritone_biquad.toml``: 0.991 to 0.994 at
+       tt, ss_cold and ff_hot (0.98 to 1.02). IB couples 0.5 and 4.3 fF to
+       half p's n and m and 0.4 and 4.3 fF to half n's (was 6.0, 9.8, 1.0
+       and 4.3 fF).
+   * - F8
+     - The model's wake latencies run 10 to 19% shorter than the
+       transistors'.
+     - medium
+     - Not built yet.
+     - None yet.
+
+6 Review of the extension
+=========================
+
+The extension (the drawn macro and the listening modes) was read against the
+landed netlists, flow settings and datasheet. Its findings R21 to R25 belong
+to parts that are not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test and result
+   * - R21
+     - A window counter under the bias-valid clear never opens a window, or
+       is cleared at every window's end, and a hold flop under EN alone can
+       keep the channel on after a supply ramp.
+     - high
+     - Counter, decode and MODE synchroniser cleared by EN alone; ready
+       stages and the hold flop unless EN and bias-valid.
+     - Not built yet.
+   * - R22
+     - IREF drawn while the analog enable is low costs 0.9 uW at tt.
+     - high
+     - The analog enable leaves the macro as LISTEN, which the SoC's IREF
+       sink follows.
+     - Not built yet.
+   * - R23
+     - A window with ready on the second edge leaves 61 us of listening, too
+       little for bursts near the threshold.
+     - medium
+     - Ready on the first edge after the window opens with bias-valid high.
+     - Not built yet.
+   * - R24
+     - The stock flow buffers the sequencer's ports and draws metal5, so the
+       macro's LVS fails.
+     - high
+     - DONT_BUFFER_PORTS, a project PDN on metal1 and metal4, the routed
+       netlist simulated by every bench.
+     - Not built yet.
+   * - R25
+     - The LEF leaves metal5 routable over the MIM plates.
+     - medium
+     - Metal5 obstructed over every analog block.
+     - Not built yet.

@@ -69,14 +69,12 @@ XNIO     X1     NI     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=10   
 
 * The gate capacitance of the six units on X1 against the input diode's gm sets the
 * band limit. Its gm follows the PTAT bias, so the corner holds over temperature.
-* The drawn wiring of X1 and of the pins slows the corner by about a third, so the
-* units are 8 um long rather than 15.
-XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, short for the band limit with the drawn wiring
-XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
-XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
-XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=8     ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1      X1     X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ 300 nA, gm/ID near 6 for a 1.5% ratio
+XA1O1    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ gain 5
+XA1O2    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O3    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O4    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
+XA1O5    Y      X1     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=15    ad=0.122  as=0.122  pd=1.42   ps=1.42
 
 XCAN1    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58    $ cancels the 1.5 uA output bias, five times XPI
 XCAN2    Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -98,8 +96,8 @@ XCAN15   Y      PA     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=20   
 * Servo
 * ======================================================================
 
-XSA      X1     SZ     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     nf=2  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair
-XSB      SL     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     nf=2  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XSA      X1     SZ     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ weak inversion pair
+XSB      SL     SR     ST     VSS    sky130_fd_pr__nfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XSLD     SL     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ mirror pole near 2 MHz
 XSLO     X1     SL     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XST      ST     NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ servo tail, 58 nA at tt, over 5 sigma of the 8.8 nA offset at X1
@@ -111,7 +109,7 @@ XSR      SR     SR     VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.5   l=20   
 * VSS. Near SR it passes under 0.3 nA, which the fast servo absorbs. While
 * READY is high its gate is grounded, since even that current would shift the
 * slow servo's null.
-XSCD     SC     SC     SR     VSS    sky130_fd_pr__nfet_01v8_lvt w=10    l=1     nf=2  ad=2.9    as=2.9    pd=20.58  ps=20.58   $ clamp level, one lvt weak-inversion Vgs over SR
+XSCD     SC     SC     SR     VSS    sky130_fd_pr__nfet_01v8_lvt w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ clamp level, one lvt weak-inversion Vgs over SR
 XSCL     VDD    SG     SZ     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ regular Vt over the lvt level, so it opens only well under SR
 XSGP     SG     READY  SC     VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42
 XSGN     SG     READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42   ps=1.42    $ grounds the clamp gate while READY is high
@@ -126,8 +124,8 @@ XCA      GP     Y      VSS    VSS    sky130_fd_pr__nfet_01v8     w=2     l=2    
 * The lvt diode XRP sets the followers' rest current only while its Vsd is a
 * few thermal voltages. At ff and 70 C a diode of 100 units sat at 13 mV and
 * the followers carried 2.8 times their share, so XRP is 25 units and XRN 400.
-XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=400   l=1     nf=40  ad=116    as=116    pd=800.58 ps=800.58 $ 0.1 to 0.6 nA per follower unit at rest over the corners
-XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=25    l=1     nf=5  ad=7.25   as=7.25   pd=50.58  ps=50.58
+XRN      GN     GN     GM     GM     sky130_fd_pr__nfet_01v8     w=400   l=1     ad=116    as=116    pd=800.58 ps=800.58 $ 0.1 to 0.6 nA per follower unit at rest over the corners
+XRP      GP     GP     GM     GM     sky130_fd_pr__pfet_01v8_lvt w=25    l=1     ad=7.25   as=7.25   pd=50.58  ps=50.58
 
 XFN1     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ follower unit, about 8 nA peak at the threshold
 XFN2     FN     GN     Y      Y      sky130_fd_pr__nfet_01v8 w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -162,22 +160,22 @@ XWX      GN     READY  GX     VDD    sky130_fd_pr__pfet_01v8     w=2     l=0.5  
 * ======================================================================
 
 * The outputs are cascoded so that the RO level and VDD do not move the ratio.
-XMND     DN     DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2, regular Vt keeps the diode saturated at ff_hot
-XMNO     RN1    DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMND     DN     DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2, regular Vt keeps the diode saturated at ff_hot
+XMNO     RN1    DN     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMNC     RO     VBP    RN1    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode, holds the output near the diode level
 
-XMPD     DP     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2 in weak inversion for a 2.5% ratio
-XMPO     PC     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMPD     DP     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2 in weak inversion for a 2.5% ratio
+XMPO     PC     DP     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMPC     DQ     VBN    PC     VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58    $ cascode
 
-XMQD     DQ     DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2
-XMQO     RQ1    DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58
+XMQD     DQ     DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ 80 um2
+XMQO     RQ1    DQ     VDD    VDD    sky130_fd_pr__pfet_01v8     w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58
 XMQC     RO     VBP    RQ1    VDD    sky130_fd_pr__pfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * cascode bias
 XPBN1    VBN    IB     VDD    VDD    sky130_fd_pr__pfet_01v8     w=1     l=10    ad=0.29   as=0.29   pd=2.58   ps=2.58
 XBN2     VBN    VBN    BN1    VSS    sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XBN1     BN1    BN1    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     nf=4  ad=5.8    as=5.8    pd=40.58  ps=40.58   $ lvt Vgs plus nfet Vgs for the NMOS cascode
+XBN1     BN1    BN1    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt w=20    l=4     ad=5.8    as=5.8    pd=40.58  ps=40.58   $ lvt Vgs plus nfet Vgs for the NMOS cascode
 XBP      VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42    $ VDD less 1.1 V for the PMOS cascodes
 XBPS1    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
 XBPS2    VBP    NREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -221,5 +219,38 @@ XIP      READYB READY  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 
 XIN      READYB READY  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42
 XRST     VINT   READYB VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42    $ holds VINT at VSS while READY is low
 XCINT    VINT   VSS    sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.80 pF with the perimeter
+
+* wire loads
+Cw_X1      X1     VSS 14f
+Cw_NREF    NREF   VSS 17f
+Cw_PA      PA     VSS 26f
+Cw_NTH     NTH    VSS 16f
+Cw_GN      GN     VSS 11f
+Cw_GP      GP     VSS 11f
+Cw_NI      NI     VSS 4f
+Cw_Y       Y      VSS 36f
+Cw_SL      SL     VSS 4f
+Cw_ST      ST     VSS 4f
+Cw_SZ      SZ     VSS 6f
+Cw_SR      SR     VSS 4f
+Cw_SC      SC     VSS 4f
+Cw_SG      SG     VSS 4f
+Cw_GM      GM     VSS 3f
+Cw_FN      FN     VSS 7f
+Cw_FP      FP     VSS 7f
+Cw_GX      GX     VSS 8f
+Cw_GB      GB     VSS 9f
+Cw_DN      DN     VSS 4f
+Cw_DP      DP     VSS 4f
+Cw_READYB  READYB VSS 5f
+Cw_RN1     RN1    VSS 3f
+Cw_VBP     VBP    VSS 6f
+Cw_PC      PC     VSS 3f
+Cw_VBN     VBN    VSS 4f
+Cw_DQ      DQ     VSS 4f
+Cw_RQ1     RQ1    VSS 3f
+Cw_BN1     BN1    VSS 3f
+Cw_KN      KN     VSS 5f
+Cw_KP      KP     VSS 5f
 
 .ends fritone_rect

@@ -16,4 +16,4 @@ READY. The threshold bench then read 1.25 nA in the first step, under the
 settled figure.
 
 The trunk change belongs to the stack redesign of rect-layout-stack-well,
-which was not kept. The drawing in the repository has the first trunk order.
+which was not kept.

@@ -170,12 +170,14 @@ rest current of the stack differs between the two.
 Kept in the repository
 ----------------------
 
-The redesign above (stack at 50 nA, 450 nA in the conveyor's amplifier,
-single followers) was not kept, because it misses idle_rect. The drawing
-keeps the first stack (10 nA from XPA, XRN of 400 um in 40 fingers, five main
-and two sense followers a side), with the servo's tail of w=2 and its
-0.46 pF capacitor (rect-servo-margin), and its schematic gives the
-multi-finger devices their drawn finger count (nf), so that the models bin
-them as drawn. The channel takes this schematic, not the extraction, until
-the stack follows the conveyor on the extraction with the idle current held
-over the 40 samples. The open item stands in the pending list.
+Neither drawing of the rectifier is kept. The first one needs the gain
+mirror at l=8 for its band limit with the drawn wiring, and that shorter
+mirror widens the offset at X1: with it and the servo of rect-servo-margin,
+the full check over 40 samples at tt put the servo of two samples at -23.3
+and -28.9 nA, whose first idle step after READY read 69 and 108 nA, so
+idle_rect, threshold_window_samples and threshold_sigma were missed. The
+redesign above misses idle_rect too. The rectifier keeps its schematic with
+estimated wire loads, the gain mirror at l=15 and the wider servo, and its
+drawing stands in the pending list. The last drawing and its configuration
+are in the history at commit 623b085 (layout/fritone_rect.py,
+signoff/fritone_rect.toml, benches/rect_ac.sp).
