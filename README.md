@@ -30,6 +30,18 @@ raise READY before the channel is biased.
 
 ## 2 Results
 
+The table below is from the last full run before the Gm was drawn and the
+core redrawn. Since then the core's halves are mirror images, C1 is 1.0 pF,
+the Gm is extracted in every whole-channel bench, the rectifier's servo
+range is about twice as wide, and the second harmonic row is judged at the
+copy difference over 40 samples. The rows that moved were run again with
+`signoff sim` at commit cec9436 (Gm and core extracted): threshold at tt
+3.144 mV, 40 samples 2.716 to 3.692 mV, threshold_sigma 0.064 (the stretch
+goal of 0.06 is now missed), idle_rect 0.083 to 0.235, noise_wakes 0 at tt.
+The datasheet and the design review carry the other figures of the new
+drawing with their runs. The CI run of that commit is the full run of the
+new state.
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the channel's
 characteristics, curves and records. The table below lists every row of the
 sign-off configuration from `make check` at commit 923fd8e on 2026-12-24
@@ -109,34 +121,44 @@ crossings of the ranges, outside CI (`make crossings`), with the results in
 fixes, are in `doc/notes/`. The review of the plan and the test that covers
 each finding are in `doc/design_review.rst`.
 
-## 3 Drawn biquad core
+## 3 Drawn blocks
 
-The biquad core, fritone_biquad with its PMOS mirrors and its four MIM
-capacitors, is drawn by `layout/fritone_biquad.py` (`make gds`, part of
-`make build`). The sizes and counts of its devices sit in one table at the top
-of the script and must follow `spice/fritone_biquad.spice`, which carries no
-wire loads. M2 and its copy units of each half share two isolated p-wells
-(deep n-well, n-well ring at VDD, p-tap at that half's m), placed diagonally so
-that the pair across the halves is common-centroid as well. The M3 units of
-both halves form one common-centroid row with dummies at its ends, beside the
-two followers. C1 and C2 of half p lie to the left and those of half n to the
-right, on bottom plates at VSS. Every whole-channel bench simulates the Magic
-extraction of this layout. `make layout-png` redraws the plot below.
+Two blocks are drawn, each by its own gdstk script in `layout/` (`make gds`,
+part of `make build`), which shares only the device and row drawing of
+`layout/devices.py`. Each script's device table must follow its netlist in
+`spice/`. The biquad core's halves are mirror images about its vertical
+axis: M2 and its copy units of each half share two diagonally placed
+isolated p-wells, M3 is a common-centroid row with dummies, and IB, the gate
+line of both halves' feeds, leaves the cell on the axis so that it couples
+equally into the two halves. The transconductor's input pair is one
+common-centroid row with dummies at both ends, its tails are interleaved
+beside it, and the degeneration resistor lies between dummy stripes. Every
+whole-channel bench simulates the Magic extractions of both blocks. The
+rectifier path is not drawn yet (see `signoff/pending` and the design notes
+on the rectifier's stack and servo margin). `make layout-png` redraws the
+plots below.
 
 ![fritone_biquad layout](doc/fritone_biquad_layout.png)
 
-The drawn core has its own configuration, `signoff/fritone_biquad.toml`, which
-ends SIGNOFF PASS. The same `make check` at commit 923fd8e gave the figures
-below, all from the extracted core driven and loaded as in the channel.
+![fritone_gm layout](doc/fritone_gm_layout.png)
+
+Each drawn block has its own configuration of kind analog,
+`signoff/fritone_biquad.toml` and `signoff/fritone_gm.toml`, and both end
+SIGNOFF PASS. The figures below come from `make check` at commit 623b085,
+whose block configurations are unchanged since, all from the extracted
+block driven and loaded as in the channel.
 
 | Check or row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| drc: KLayout deck and Magic full rules | no error | | | | met |
-| lvs: Magic and netgen | match | | | | met |
-| area (um2), 130.1 um by 60.2 um | | 7838 | | | |
-| core_f0: centre frequency (kHz) | 400 to 625 | 486.4 | 425.9 | 557.1 | met |
-| core_q: pole Q | 1.1 to 2.0 | 1.327 | 1.354 | 1.294 | met |
+| fritone_biquad drc, lvs | no error, match | | | | met |
+| fritone_biquad area (um2), 130.1 um by 57.0 um | | 7413 | | | |
+| core_f0: centre frequency (kHz) | 400 to 625 | 498.2 | 436.3 | 570.6 | met |
+| core_q: pole Q | 1.1 to 2.0 | 1.300 | 1.329 | 1.266 | met |
+| copy_balance: half p's copy gain over half n's at 500 kHz | 0.98 to 1.02 | 0.991 to 0.994 | | | met |
 | faults: p-well tap on the wrong half's m | caught by lvs | | | | met |
+| fritone_gm drc, lvs | no error, match | | | | met |
+| fritone_gm area (um2), 86.9 um by 62.9 um | | 5470 | | | |
+| gm_side: transconductance per side (uS) | 16.2 to 20.5 | 17.87 | 16.48 | 20.13 | met |
 
 ## 4 Getting started
 
