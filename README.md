@@ -66,7 +66,7 @@ devices make no noise in a transient.
 | stability: least phase margin (deg) | at least 45 | 57.0 | 48.3 | 67.7 | extracted core | met |
 | threshold_sigma: sigma over mean, 40 samples | at most 0.12 | 0.059 | | | extracted core | met |
 | threshold_sigma_stretch | at most 0.06 | 0.059 | | | extracted core | met (stretch) |
-| hd2_stretch: second harmonic rejection, worse copy (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch, out of reach) |
+| hd2_stretch: second harmonic rejection, worse copy in this run, now the copy difference over 40 samples (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch) |
 | listen_power (uW) | at most 35 | 22.25 | | | extracted core | met |
 | power_down: supply current (nA) | at most 100 | 2.4 | 1.9 | 5.3 | extracted core | met |
 | enable_to_valid (us) | at most 100 | 78.8 | 82.6 | 77.3 | extracted core | met |
@@ -109,9 +109,11 @@ derate. The setup figures are set by the 100 ns bounds on the asynchronous
 paths from cmp and to the outputs, because the only register-to-register
 path has a whole clock period.
 
-The only row not met is the second harmonic stretch goal, which gates
-nothing and is listed in `signoff/pending` with the analysis and three
-attempts that show it out of reach. The records too long for CI (band-pass
+The rows not met are the two stretch goals, which gate nothing: the second
+harmonic at the copy difference (least 34.3 dB of 40 samples in `make check`
+at 623b085, whose core and draws match the current ones) and the threshold
+sigma (0.064). They stand in `signoff/pending` with the undrawn rectifier.
+The records too long for CI (band-pass
 curves, wake latency against amplitude, the threshold and Q of 40 samples,
 no-input wakes of 40 samples, the second harmonic against amplitude, and the
 interferer map and blocker cases on the Verilog-A model) are make targets
@@ -201,8 +203,8 @@ machine.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-Both configurations end SIGNOFF PASS today, and the pending list holds only
-the second harmonic stretch goal, which gates nothing.
+The pending list holds the two stretch goals, which gate nothing, and the
+rectifier's drawing.
 
 ## 6 Files
 
