@@ -108,7 +108,8 @@ specification, where the figure comes from and the run that made it. "Core
 extracted" means transistors throughout, with the biquad core taken from the
 Magic extraction of its layout and the other blocks as schematics with
 estimated wire loads. Every figure comes from ``make check`` at commit
-923fd8e (signoff 1.6c). A blank cell is a corner at which the specification
+923fd8e (signoff 1.6c), before the Gm was drawn and the core redrawn
+(Section 12 and the README give the figures that moved since). A blank cell is a corner at which the specification
 sets no limit.
 
 .. table:: Electrical characteristics
@@ -361,14 +362,21 @@ channel simulates the rectifier's schematic with estimated wire loads.
 13 Rows not met
 ===============
 
-The rows below are not met and stand in the pending list.
+The rows and parts below are not met and stand in the pending list.
 
 .. table:: Rows not met
 
    ========================================  ==============  ==========  ==============================================
    Row                                       Limit           Best        Reason
    ========================================  ==============  ==========  ==============================================
-   Second harmonic, worse copy, 10 mV        at least 40 dB  14.1 dB     Out of reach: 40 dB needs some 18 times the
-   (stretch goal)                                                        copy DC, which breaks the power and matching
-                                                                         rows. Three attempts reached 13.9 to 19.9 dB.
+   Second harmonic at the copy difference,   at least 40 dB  34.3 dB     Set by the mismatch of the halves. The nominal
+   10 mV, 40 samples (stretch goal)                          (least)     core gives 52.6 dB, and 29 of 40 samples reach
+                                                                         40 dB (make check at 623b085).
+   Threshold sigma (stretch goal)            at most 0.06    0.064       The Gm's extraction redraws every sample's
+                                                                         mismatch (signoff sim of threshold, 40
+                                                                         samples at cec9436).
+   Drawn rectifier path                      drawn, in the   not kept    Its band limit needs a shorter gain mirror,
+                                             channel                     whose offset the servo does not settle after
+                                                                         READY in 2 of 40 samples, and its class-AB
+                                                                         stack is too slow on the extraction.
    ========================================  ==============  ==========  ==============================================
