@@ -46,7 +46,7 @@ def main(source, netlists, target):
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.suptitle(f"5 mV burst at 500 kHz from 50 us, tt, 1.8 V, 27 C ({views(netlists)}, make demo)",
-                    fontsize=10)
+                    fontsize=8.5)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
