@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # devices.py  device, row and strap drawing shared by the layouts
 # ----------------------------------------------------------------------
+from pathlib import Path
+
 import gdstk
 
 # ----------------------------------------------------------------------
@@ -197,3 +199,13 @@ class Layout:
             self.cell.rect("met1", x - 0.13, y_bus - 0.16, x + 0.13, y_end)
         self.cell.square("via1", x, y_bus, 0.15)
         self.buses.append((net, y_bus, x - 0.2, x + 0.2))
+
+
+def write_gds(cell, out):
+    """One top cell to a GDS file, with its size printed."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")

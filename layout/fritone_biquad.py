@@ -5,10 +5,8 @@
 import argparse
 from pathlib import Path
 
-import gdstk
-
 from devices import (CAP_CLEAR, DNW_MARGIN, DNW_SPACE, HOLE_MARGIN, LVT_GAP, PITCH, TAP, TRUNK,
-                     TRUNK_PITCH, WELL_GAP, Layout, Row, spread)
+                     TRUNK_PITCH, WELL_GAP, Layout, Row, spread, write_gds)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -294,13 +292,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the fritone_biquad core.")
     parser.add_argument("--out", default=str(ROOT / "build/gds/fritone_biquad.gds"))
     args = parser.parse_args()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(draw())
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    x0y0, x1y1 = library.cells[0].bounding_box()
-    print(f"{args.out}: {x1y1[0] - x0y0[0]:.2f} x {x1y1[1] - x0y0[1]:.2f} um")
-
+    write_gds(draw(), args.out)
 
 if __name__ == "__main__":
     main()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from devices import TAP, TRUNK, TRUNK_PITCH, Layout, Row, snap, spread
+from devices import TAP, TRUNK, TRUNK_PITCH, Layout, Row, snap, spread, write_gds
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -198,13 +198,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the fritone_gm transconductor.")
     parser.add_argument("--out", default=str(ROOT / "build/gds/fritone_gm.gds"))
     args = parser.parse_args()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(draw())
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    x0y0, x1y1 = library.cells[0].bounding_box()
-    print(f"{args.out}: {x1y1[0] - x0y0[0]:.2f} x {x1y1[1] - x0y0[1]:.2f} um")
-
+    write_gds(draw(), args.out)
 
 if __name__ == "__main__":
     main()
