@@ -19,7 +19,7 @@ from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, sine_amplitude, threshold
-from fritone.netlist import drain_current
+from fritone.netlist import drain_current, mosfets
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3, 10e-3, 15e-3]
 FREQUENCY = 500e3
@@ -102,10 +102,19 @@ def measured(name, kind, vector, index):
     return [f"meas tran {name} {kind} {vector} from={start:.4g} to={end:.4g}", f'echo "{name} = $&{name}"']
 
 
+def pair_side(text):
+    """Tail current of the servo pair's half whose gate is SZ, found by gate and source."""
+    found = [(name, model, 1 if source == "st" else -1) for name, drain, gate, source, model
+             in mosfets(text, "fritone_rect") if gate == "sz" and "st" in (drain, source)]
+    if not found:
+        raise MeasureError("no MOSFET in fritone_rect has gate sz and an end on st")
+    return " ".join(f"{'+' if sign > 0 else '-'} @m.xrect.{name}.m{model}[id]" for name, model, sign in found).lstrip("+ ")
+
+
 def servo_probes(text):
     """Currents of the servo's output mirror, its pair's X1 side and its tail, found by terminals."""
     return {"servo_out": drain_current(text, "fritone_rect", "xrect", "x1", "sl", "vdd"),
-            "servo_in": drain_current(text, "fritone_rect", "xrect", "x1", "sz", "st"),
+            "servo_in": pair_side(text),
             "servo_tail": drain_current(text, "fritone_rect", "xrect", "st", "nref", "vss")}
 
 
