@@ -59,8 +59,12 @@ def oriented(text, cell, drain, gate, source):
     return found
 
 
+def summed(instance, found):
+    """ngspice expression of the signed drain currents of (name, model, sign) devices."""
+    terms = [f"{'+' if sign > 0 else '-'} @m.{instance}.{name}.m{model}[id]" for name, model, sign in found]
+    return " ".join(terms).lstrip("+ ")
+
+
 def drain_current(text, cell, instance, drain, gate, source):
     """ngspice expression of the current into the named drain, summed over the matching devices."""
-    terms = [f"{'+' if sign > 0 else '-'} @m.{instance}.{name}.m{model}[id]"
-             for name, model, sign in oriented(text, cell, drain, gate, source)]
-    return " ".join(terms).lstrip("+ ")
+    return summed(instance, oriented(text, cell, drain, gate, source))

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from fritone.channel import blocks, printed, reference_current, simulate
 from fritone.measure import MeasureError, sine_amplitude, threshold
-from fritone.netlist import drain_current, mosfets
+from fritone.netlist import drain_current, mosfets, summed
 
 AMPLITUDES = [0.0, 2e-3, 3e-3, 4e-3, 6e-3, 10e-3, 15e-3]
 FREQUENCY = 500e3
@@ -108,7 +108,7 @@ def pair_side(text):
              in mosfets(text, "fritone_rect") if gate == "sz" and "st" in (drain, source)]
     if not found:
         raise MeasureError("no MOSFET in fritone_rect has gate sz and an end on st")
-    return " ".join(f"{'+' if sign > 0 else '-'} @m.xrect.{name}.m{model}[id]" for name, model, sign in found).lstrip("+ ")
+    return summed("xrect", found)
 
 
 def servo_probes(text):
