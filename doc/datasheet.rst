@@ -24,7 +24,9 @@ over temperature.
 The detection threshold is near 3 mV peak at 500 kHz. A burst above it
 charges the integrator at a rate that grows with its excess over the
 threshold, so a 5 mV burst wakes the channel in about 25 us at the typical
-corner. Tones of 4 mV at 150 kHz and 1.5 MHz never wake it.
+corner once the channel has settled after enable. The first burst after a
+supply ramp is slower, because the rectifier's half-wave mirror node starts
+near VDD. Tones of 4 mV at 150 kHz and 1.5 MHz never wake it.
 
 2 Block diagram
 ===============
@@ -72,7 +74,9 @@ VDD        supply     1.8 V, 1.62 to 1.98 V
 VSS        supply     Ground, the only substrate tie
 INP, INN   input      Differential baseband, common mode 0.3 V, driven through 50 kOhm per side
 IREF       input      Reference current drawn out of the pin, 500 nA at 27 C, proportional to
-                      absolute temperature, present while EN is high
+                      absolute temperature, present while EN is high and off while EN is low.
+                      A reference left on flows from VDD through the pin, far above the
+                      powered-down limit.
 EN         input      Enable, active high, asynchronous
 CLK32K     input      32.768 kHz clock, running in every state
 WAKE       output     Wake flag, 1.8 V CMOS, drives one kit buffer input
@@ -117,7 +121,7 @@ sets no limit.
    ==========================================  ============  ========  ========  ========  ==============
    Parameter                                   Limit         tt        ss_cold   ff_hot    Source
    ==========================================  ============  ========  ========  ========  ==============
-   5 mV burst to WAKE (us)                     at most 40    24.8                            core extracted
+   5 mV burst to WAKE after settling (us)      at most 40    24.8                            core extracted
    6 mV burst to WAKE (us)                     at most 60    19.0      22.3      17.3      core extracted
    Wakes on a 4 mV tone at 150 kHz, 200 us     0             0         0         0         core extracted
    Wakes on a 4 mV tone at 1.5 MHz, 200 us     0             0         0         0         core extracted
@@ -128,12 +132,16 @@ sets no limit.
    Threshold sigma over mean, 40 samples       at most 0.12  0.059                           core extracted
    Second harmonic, worse copy, 10 mV (dB)     at least 40   14.1                            core extracted
    Listening power (uW)                        at most 35    22.25                           core extracted
-   Supply current, EN low (nA)                 at most 100   2.4       1.9       5.3       core extracted
+   Supply current, EN low, IREF off (nA)       at most 100   2.4       1.9       5.3       core extracted
    Enable to a valid WAKE (us)                 at most 100   78.8      82.6      77.3      core extracted
    Flags during power-up, ramps included       0             0         0         0         core extracted
    Loops stuck after a supply ramp             0             0         0         0         core extracted
    Model f0 against the transistors (%)        at most 5     2.26      2.03      2.56      model
    ==========================================  ============  ========  ========  ========  ==============
+
+The 5 mV burst arrives once the channel has settled after enable from a
+powered-down operating point. The first burst after a supply ramp is slower
+(Section 1).
 
 The second harmonic is the specification's stretch goal and is not met
 (Section 13). The threshold sigma also meets the stretch goal of 0.06.
@@ -270,11 +278,17 @@ frequencies from 50 kHz to 5 MHz and 11 amplitudes up to 20 mV.
    Wake on a tone held for 200 us (model, parameters fitted at each corner),
    from ``make records-interferers`` and ``make plots``.
 
-No tone of 20 mV or less wakes the channel below 99.8 kHz or above 1.58 MHz
-at any corner. The 4 mV tones at 150 kHz and 1.5 MHz keep a margin of three
-times or more in amplitude. In the blocker cases a 5 mV burst starts 100 us
-after a 20 mV tone. A 20 mV tone at 150 kHz is above the smallest waking
-amplitude there, so it wakes the channel on its own at every corner. At
+On the model, no tone of 20 mV or less wakes the channel below 99.8 kHz or
+above 1.58 MHz at any corner, and the 4 mV tones at 150 kHz and 1.5 MHz keep a
+margin of three times or more in amplitude. On transistors the channel is
+less selective below the band than the model. Tones held for 200 us at
+150 kHz and just below 100 kHz that the model's map lets pass can wake it at
+tt and ss_cold, so the map is no bound for the transistor channel below the
+band.
+
+In the blocker cases a 5 mV burst starts 100 us after a 20 mV tone. A 20 mV
+tone at 150 kHz is above the smallest waking amplitude there, so it wakes the
+channel on its own at every corner. At
 1.5 MHz the burst is detected after 6.6 us at tt and 14.7 us at ss_cold, and
 at ff_hot the tone alone wakes the channel first. The model's latencies run
 10 to 19% shorter than the transistors', so they are lower bounds.

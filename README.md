@@ -57,7 +57,7 @@ devices make no noise in a transient.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| wake_typical: 5 mV burst to WAKE (us) | at most 40 | 24.8 | | | extracted core | met |
+| wake_typical: 5 mV burst to WAKE, channel settled after enable (us) | at most 40 | 24.8 | | | extracted core | met |
 | wake_corners: 6 mV burst to WAKE (us) | at most 60 | 19.0 | 22.3 | 17.3 | extracted core | met |
 | reject_150k: wakes on a 4 mV tone at 150 kHz | 0 | 0 | 0 | 0 | extracted core | met |
 | reject_1m5: wakes on a 4 mV tone at 1.5 MHz | 0 | 0 | 0 | 0 | extracted core | met |
@@ -68,7 +68,7 @@ devices make no noise in a transient.
 | threshold_sigma_stretch | at most 0.06 | 0.059 | | | extracted core | met (stretch) |
 | hd2_stretch: second harmonic rejection, worse copy in this run, now the copy difference over 40 samples (dB) | at least 40 | 14.1 | | | extracted core | missed (stretch) |
 | listen_power (uW) | at most 35 | 22.25 | | | extracted core | met |
-| power_down: supply current (nA) | at most 100 | 2.4 | 1.9 | 5.3 | extracted core | met |
+| power_down: supply current, EN low and IREF off (nA) | at most 100 | 2.4 | 1.9 | 5.3 | extracted core | met |
 | enable_to_valid (us) | at most 100 | 78.8 | 82.6 | 77.3 | extracted core | met |
 | startup: loops away from their operating point | 0 | 0 | 0 | 0 | extracted core | met |
 | spurious_flags, supply ramps included | 0 | 0 | 0 | 0 | extracted core | met |
