@@ -111,10 +111,13 @@ The table gives each figure at the three corners with its limit from the
 specification, where the figure comes from and the run that made it. "Core
 extracted" means transistors throughout, with the biquad core taken from the
 Magic extraction of its layout and the other blocks as schematics with
-estimated wire loads. Every figure comes from ``make check`` at commit
-923fd8e (signoff 1.6c), before the Gm was drawn and the core redrawn
-(Section 12 and the README give the figures that moved since). A blank cell is a corner at which the specification
-sets no limit.
+estimated wire loads. Every figure but the nominal threshold comes from
+``make check`` at commit 923fd8e (signoff 1.6c), before the Gm was drawn and
+the core redrawn (Section 12 and the README give the figures that moved
+since). The nominal threshold comes from ``make check`` at commit d500e5b on
+2026-12-25 (signoff 1.6c, row ``threshold_window``), whose whole-channel
+benches take the transconductor from its extraction too ("core and Gm"). A
+blank cell is a corner at which the specification sets no limit.
 
 .. table:: Electrical characteristics
 
@@ -128,7 +131,7 @@ sets no limit.
    Band-pass centre frequency f0 (kHz)         400 to 625    486.4     425.9     557.1     core extracted
    Band-pass pole Q                            1.1 to 2.0    1.327     1.354     1.294     core extracted
    Least phase margin of the loops (deg)       at least 45   57.0      48.3      67.7      core extracted
-   Threshold, nominal devices (mV)             2.2 to 3.8    2.981     3.146     3.108     core extracted
+   Threshold, nominal devices (mV)             2.2 to 3.8    3.144     3.265     3.325     core and Gm
    Threshold sigma over mean, 40 samples       at most 0.12  0.059                           core extracted
    Second harmonic, worse copy, 10 mV (dB)     at least 40   14.1                            core extracted
    Listening power (uW)                        at most 35    22.25                           core extracted

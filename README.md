@@ -35,8 +35,8 @@ core redrawn. Since then the core's halves are mirror images, C1 is 1.0 pF,
 the Gm is extracted in every whole-channel bench, the rectifier's servo
 range is about twice as wide, and the second harmonic row is judged at the
 copy difference over 40 samples. The rows that moved were run again with
-`signoff sim` at commit cec9436 (Gm and core extracted): threshold at tt
-3.144 mV, 40 samples 2.716 to 3.692 mV, threshold_sigma 0.064 (the stretch
+`signoff sim` at commit cec9436 (Gm and core extracted): threshold of 40
+samples 2.716 to 3.692 mV, threshold_sigma 0.064 (the stretch
 goal of 0.06 is now missed), idle_rect 0.083 to 0.235, noise_wakes 0 at tt.
 The datasheet and the design review carry the other figures of the new
 drawing with their runs. The CI run of that commit is the full run of the
@@ -45,7 +45,9 @@ new state.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the channel's
 characteristics, curves and records. The table below lists every row of the
 sign-off configuration from `make check` at commit 923fd8e on 2026-12-24
-(signoff 1.6c), which ended SIGNOFF PASS for both configurations, at the
+(signoff 1.6c), which ended SIGNOFF PASS for both configurations, except
+threshold_window, which comes from `make check` at commit d500e5b on
+2026-12-25 with the Gm and core extracted. Both runs are at the
 corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In
 every whole-channel bench the biquad core is the Magic extraction of its
 layout, and the other blocks are schematics with estimated wire loads.
@@ -84,7 +86,7 @@ devices make no noise in a transient.
 | follower_vds_ff_low: same at ff, 1.62 V, 70 C (mV) | at least 200 | | | 297.4 | extracted core | met |
 | f0_ss_hot, f0_ff_cold: f0 at the crossings (kHz) | 400 to 625 | | 435.2 | 548.8 | extracted core | met |
 | q_ss_hot, q_ff_cold: Q at the crossings | 1.1 to 2.0 | | 1.345 | 1.302 | extracted core | met |
-| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 2.981 | 3.146 | 3.108 | extracted core | met |
+| threshold_window: threshold, nominal devices (mV) | 2.2 to 3.8 | 3.144 | 3.265 | 3.325 | extracted core and Gm | met |
 | threshold_window_samples: 40 samples (mV) | 2.2 to 3.8 | 2.67 to 3.53 | | | extracted core | met |
 | idle_rect: idle rectified current over I_th, 40 samples | at most 0.25 | 0.089 to 0.141 | | | extracted core | met |
 | model_f0_window: model centre frequency (kHz) | 400 to 625 | 497.2 | 434.4 | 571.1 | model | met |
