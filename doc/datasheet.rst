@@ -291,9 +291,9 @@ band.
 
 In the blocker cases a 5 mV burst starts 100 us after a 20 mV tone. A 20 mV
 tone at 150 kHz is above the smallest waking amplitude there, so it wakes the
-channel on its own at every corner. At
-1.5 MHz the burst is detected after 6.6 us at tt and 14.7 us at ss_cold, and
-at ff_hot the tone alone wakes the channel first. The model's latencies run
+channel on its own at every corner. At 1.5 MHz the burst is detected after
+6.6 us at tt and 14.7 us at ss_cold, and at ff_hot the tone alone wakes the
+channel first. The model's latencies run
 10 to 19% shorter than the transistors', so they are lower bounds.
 
 .. figure:: wake_latency.png

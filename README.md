@@ -45,11 +45,11 @@ new state.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the channel's
 characteristics, curves and records. The table below lists every row of the
 sign-off configuration from `make check` at commit 923fd8e on 2026-12-24
-(signoff 1.6c), which ended SIGNOFF PASS for both configurations, except
-threshold_window, which comes from `make check` at commit d500e5b on
-2026-12-25 with the Gm and core extracted. Both runs are at the
-corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In
-every whole-channel bench the biquad core is the Magic extraction of its
+(signoff 1.6c), which ended SIGNOFF PASS for both configurations. The
+threshold_window row alone comes from `make check` at commit d500e5b on
+2026-12-25, with the Gm and core extracted. Both runs are at the corners tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). In every
+whole-channel bench the biquad core is the Magic extraction of its
 layout, and the other blocks are schematics with estimated wire loads.
 signoff's own table labels these rows "met on the schematic", which is its
 word for transistor-level figures in a configuration of kind models; the
